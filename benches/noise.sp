@@ -1,0 +1,132 @@
+* noise: input-referred noise of the comparator in the amplification phase
+*
+* in_uv = sqrt(integral of the differential output noise at the latch input, 1 Hz to 1 GHz)
+*         / the ramp-to-that-node gain at its low-frequency plateau
+* Amplification phase: phi_az=0, phi1=0, s1=0, s2=1 (pix on the signal plate), sh=0; latch between strobes.
+* The noise input source is the ramp source. benches/noise.py integrates the per-device densities
+* that this deck writes and prints the figures.
+.include $ROOT/spice/core.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iref avdd iref 5u
+xbias iref vbnc vbc vbp vbpc vocm vcm2 avdd 0 bias
+
+vpix pix 0 1.2
+vramp ramp 0 dc 0.5 ac 1
+vvref vref 0 1.7
+vaz phi_az 0 0
+vazb phi_az_b 0 {vdd}
+vp1 phi1 0 0
+vp1b phi1_b 0 {vdd}
+vs1 s1 0 0
+vs1b s1_b 0 {vdd}
+vs2 s2 0 {vdd}
+vs2b s2_b 0 0
+vsh sh 0 0
+vshb sh_b 0 {vdd}
+xcore outp outm pix ramp vref phi_az phi_az_b phi1 phi1_b s1 s1_b s2 s2_b sh sh_b iref vbnc vbc vbp vbpc vocm avdd 0 core
+
+* LATCH INPUT
+* The latch's AC-coupled input nodes; the same two names stand in the .control block (set lp, lm).
+* Without the latch cell: drop xlatch and its DC paths, load outp/outm with 15 fF and set lp=outp lm=outm.
+* latch in its comparison phase, between strobes
+vlaz latch_az 0 0
+vphi2 phi2 0 {dvdd}
+ven en 0 0
+xlatch outp outm latch_az phi2 en q qb vcm2 dvdd 0 latch
+* clp outp 0 15f
+* clm outm 0 15f
+
+* BENCH-ONLY DC PATHS
+* Each floating node gets its DC from an ideal inductor, the preamp gates from the output they are
+* auto-zeroed to, the latch nodes from vcm2. At 1e16 H the LC corners lie near 0.01 Hz, far below
+* 1 Hz; 1e12 H would put a resonance near 1 Hz and peak the gain at 10 Hz.
+ldcap xcore.inap outm 1e16
+ldcam xcore.inam outp 1e16
+ldcbp xcore.inbp outp 1e16
+ldcbm xcore.inbm outm 1e16
+ldclp xlatch.inp vcm2 1e16
+ldclm xlatch.inm vcm2 1e16
+
+* FULLY-ON SWITCHES
+* The kit can give a fully-on nfet_g5v0d10v5 negative channel thermal noise. Each one on in this
+* phase gets a silent current source across its drain and source: an AC run with 1 A there gives
+* the transfer that the post script weights with 4kT/Ron, Ron = 1/gds from the operating point.
+* The dummies have drain tied to source, so their transfer is zero.
+izs2n pix xcore.xsampler.psig dc 0 ac 0
+izdn0 xcore.inap xcore.inap dc 0 ac 0
+izdn1 xcore.inam xcore.inam dc 0 ac 0
+izdn2 xcore.inbp xcore.inbp dc 0 ac 0
+izdn3 xcore.inbm xcore.inbm dc 0 ac 0
+* temperature probe for kT
+btemp temp_c 0 v=temper
+
+.control
+set lp = xlatch.inp
+set lm = xlatch.inm
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+
+op
+echo "temp_c $&v(temp_c)" > noise_op.txt
+let gds = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let vov = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vds = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vds]
+echo "switch m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_s2n.txt" >> noise_op.txt
+let gds = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let vov = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vds = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vds]
+echo "switch m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn0.txt" >> noise_op.txt
+let gds = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let vov = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vds = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+echo "switch m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn1.txt" >> noise_op.txt
+let gds = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let vov = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vds = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vds]
+echo "switch m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn2.txt" >> noise_op.txt
+let gds = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let vov = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vds = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vds]
+echo "switch m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn3.txt" >> noise_op.txt
+
+* per-device densities in V^2/Hz (sqrnoise), one summary per point
+noise v($lp,$lm) vramp dec 20 1 1e9 1
+setplot noise1
+wrdata noise_density.txt all
+
+* ramp-to-latch-input gain; the post script takes its plateau from 100 Hz to 10 kHz
+ac dec 20 1 1e9
+let gain = mag(v($lp) - v($lm))
+wrdata noise_gain.txt gain
+
+* switch transfers, V^2 per A^2 of drain-source current
+alter vramp acmag=0
+alter izs2n acmag=1
+ac dec 20 1 1e9
+let z2 = mag(v($lp) - v($lm))^2
+wrdata noise_z_s2n.txt z2
+alter izs2n acmag=0
+alter izdn0 acmag=1
+ac dec 20 1 1e9
+let z2 = mag(v($lp) - v($lm))^2
+wrdata noise_z_dn0.txt z2
+alter izdn0 acmag=0
+alter izdn1 acmag=1
+ac dec 20 1 1e9
+let z2 = mag(v($lp) - v($lm))^2
+wrdata noise_z_dn1.txt z2
+alter izdn1 acmag=0
+alter izdn2 acmag=1
+ac dec 20 1 1e9
+let z2 = mag(v($lp) - v($lm))^2
+wrdata noise_z_dn2.txt z2
+alter izdn2 acmag=0
+alter izdn3 acmag=1
+ac dec 20 1 1e9
+let z2 = mag(v($lp) - v($lm))^2
+wrdata noise_z_dn3.txt z2
+.endc
+.end

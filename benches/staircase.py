@@ -1,0 +1,156 @@
+"""Trip points and decisions of the staircase benches, from the strobes a run wrote.
+
+Usage: staircase.py trip|decide, in the run's folder ($SIGNOFF_DIR), which holds
+strobes.txt (time, en, q, ramp) and run.log (the levels each conversion simulated).
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in under 8 ns
+WINDOW = 1000e-9  # phi2 starts this long into each conversion
+STEP = 100e-9
+LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+
+
+def read_strobes(path):
+    """Columns time, en, q, ramp, with a header line, as wrdata writes them."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3 or "time" not in lines[0]:
+        raise ValueError(f"{path} has no header or no data")
+    try:
+        table = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 4 or not numpy.all(numpy.isfinite(table)):
+        raise ValueError(f"{path} is not four finite columns")
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: time goes backwards")
+    return table.T
+
+
+def read_levels(text):
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def level(levels, name):
+    if name not in levels or not math.isfinite(levels[name]):
+        raise ValueError(f"run.log gives no {name}")
+    return levels[name]
+
+
+def strobes(time, en, threshold):
+    """Times at which en rises through the threshold."""
+    high = en > threshold
+    rising = numpy.flatnonzero(~high[:-1] & high[1:])
+    return time[rising] + (threshold - en[rising]) / (en[rising + 1] - en[rising]) * (time[rising + 1] - time[rising])
+
+
+def decisions(table, threshold, start, stop):
+    """(ramp at the strobe, q after it, strobe time) for each strobe in [start, stop)."""
+    time, en, q, ramp = table
+    found = []
+    for moment in strobes(time, en, threshold):
+        if start <= moment < stop and moment + SETTLE <= time[-1]:
+            found.append((float(numpy.interp(moment, time, ramp)), bool(numpy.interp(moment + SETTLE, time, q) > threshold), moment))
+    return found
+
+
+def trip(found):
+    """Midway between the last low decision and the first high one; the staircase must cross once."""
+    values = [high for _, high, _ in found]
+    if not values or not any(values):
+        raise ValueError("q never went high in the window: the trip lies above it")
+    first = values.index(True)
+    if first == 0:
+        raise ValueError("q was high at the first strobe: the trip lies below the window")
+    if not all(values[first:]):
+        raise ValueError("q went low again after it first went high")
+    return (found[first - 1][0] + found[first][0]) / 2
+
+
+def resolve_time(table, threshold, moment):
+    """How long q took to cross the threshold after a strobe at this moment."""
+    time, _, q, _ = table
+    after = numpy.flatnonzero((time > moment) & (q > threshold))
+    if not after.size:
+        raise ValueError("q never rose after the strobe")
+    index = after[0]
+    return float(time[index - 1] + (threshold - q[index - 1]) / (q[index] - q[index - 1]) * (time[index] - time[index - 1]) - moment)
+
+
+def conversion(table, levels, threshold, number, tconv):
+    start = number * tconv + WINDOW
+    found = decisions(table, threshold, start, (number + 1) * tconv)
+    ideal = level(levels, f"vrst_{number}") - level(levels, f"vsig_{number}")
+    return found, level(levels, f"r0_{number}") + ideal
+
+
+def trip_figures(table, levels, threshold):
+    tconv = level(levels, "tconv_ns") * 1e-9
+    trips = []
+    for number in range(3):
+        found, ideal = conversion(table, levels, threshold, number, tconv)
+        trips.append((trip(found) - ideal) * 1e3)
+    return {"trip_mv": trips[0], "shift50_mv": trips[1] - trips[0], "shift100_mv": trips[2] - trips[0]}
+
+
+def decide_figures(table, levels, threshold):
+    """Conversion 0 finds the static trip on a fine staircase; conversion 1 steps 1 mV each
+    strobe through it, and every strobe 1 mV or more from that trip must decide right."""
+    tconv = level(levels, "tconv_ns") * 1e-9
+    fine, ideal_fine = conversion(table, levels, threshold, 0, tconv)
+    static = trip(fine) - ideal_fine
+    coarse, ideal_coarse = conversion(table, levels, threshold, 1, tconv)
+    if len(coarse) < 10:
+        raise ValueError("too few strobes in the 1 mV staircase")
+    wrong, checked, first_high = 0, 0, None
+    for ramp, high, moment in coarse:
+        overdrive = ramp - ideal_coarse - static
+        if abs(overdrive) >= 1e-3 - 1e-6:
+            checked += 1
+            wrong += high != (overdrive > 0)
+        if high and first_high is None:
+            first_high = moment
+    if not any(overdrive < -1e-3 for overdrive in [r - ideal_coarse - static for r, _, _ in coarse]) or not any(
+            r - ideal_coarse - static > 1e-3 for r, _, _ in coarse):
+        raise ValueError("the 1 mV staircase does not pass through the static trip")
+    if first_high is None:
+        raise ValueError("q never went high in the 1 mV staircase")
+    return {"wrong_decisions": wrong, "checked_strobes": checked, "static_trip_mv": static * 1e3,
+            "resolve_ns": resolve_time(table, threshold, first_high) * 1e9}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("trip", "decide"):
+        print("usage: staircase.py trip|decide", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        threshold = float(os.environ["SIGNOFF_DVDD"]) / 2
+        table = read_strobes(folder / "strobes.txt")
+        levels = read_levels((folder / "run.log").read_text())
+        result = (trip_figures if argv[1] == "trip" else decide_figures)(table, levels, threshold)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"staircase.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
