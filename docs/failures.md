@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry says what failed, why, and what fixed it. Figures are from schematic simulations
+at tt unless a corner is named.
+
+## Preamplifier and sampler
+
+- **Floating gates cut the preamp gain to 27 dB.** With the input pairs' drains on the
+  outputs, the gate-drain capacitance of each input device fed the output back onto its own
+  floating gate (total gate capacitance about 450 fF), so the amplification-phase gain was
+  27.3 dB against 35.3 dB with the quiet gates held. Narrower inputs (W = 12 um) only reached
+  30.5 dB. Fix: an NMOS cascode on each output side (`vbc` from the bias block). The gain is
+  now 36 to 41 dB over the corners.
+- **No model for L = 24 um.** The g5v0d10v5 models stop at L = 20 um, so ngspice stopped with
+  "could not find a valid modelname". Every device now stays within L = 0.5 to 20 um.
+- **The reference current reached nothing.** The bias schematic had separate `iref` and
+  `vbn` nets, and the current source fed a pin with no device on it. Fix: the `iref` pin is
+  the reference diode's node and the tails' gate line.
+- **S1 injected 2.1 mV onto the held reset plate.** The first TG (NMOS 0.5 um, PMOS 1 um)
+  released net PMOS charge onto the floating plate, a 2.5 mV ramp-referred trip offset. Fix
+  (first): equal N and P widths with half-size dummies, 0.48 mV with ideal phase edges.
+- **The level shifter's edges undid the dummies.** In the whole column the S1 shifter's
+  `outb` rose 0.26 ns before `out` fell, so the PMOS dummy turned on after the NMOS had
+  released its charge alone: 1.2 mV on gate B-, a code error of -2 LSB. Fix: S1 is a PMOS
+  switch with a half-size PMOS dummy, driven so that the switch opens (`outb` rising) before
+  the dummy closes (`out` falling).
+- **Pixel offset moved the trip by 5.3 mV without the output short.** During S1 the pixel
+  offset drives the preamp into saturation, and the cascodes and the reset plate's release
+  then see a drain swing that depends on the offset; at 100 mV there was no trip in the
+  window. Fix: the output short switch (outputs shorted from the end of phi1 until S2
+  closes), made from phi1 and s2 by a kit NOR gate and a fifth level shifter. The shift at
+  50 mV fell to 0.06 mV in the core bench.
+- **CMFB phase margin 42 deg at tt and 37.5 deg at ff_hot.** The sense pairs in weak
+  inversion gave a 20 MHz crossover, too close to the poles at their sources and at `cmc`.
+  Shorter devices or a smaller tail made it worse or left the loop without range. Fix: sense
+  devices W = 0.42 um, L = 2 um in strong inversion; 57, 74 and 51 deg at tt, ss_cold and
+  ff_hot, with the output common mode 0.14 to 0.18 V below `vocm`.
+
+## Latch and level shifter
+
+- **Wrong decision at ff_hot with a NAND SR latch.** Each decision node's load depended on
+  the state the SR held, an offset above 6 mV. Fix: equal inverters on both decision nodes,
+  then a NOR SR latch.
+- **Coupling ratio 0.52.** The latch inputs reached 0.12 V. Fix: a MIM to vss at each input
+  node, ratio 0.33 to 0.36.
+- **Preamp load 20 fF at ss_cold.** Fix: coupling cap 20 fF, node cap 25 fF, load 14 to 17 fF.
+- **Hold drift 1.58 mV in 102 us at ff_hot.** This was ngspice's 1 pS gmin across the reset
+  switch junction; with gmin = 1e-15 the drift is -0.13 mV. The hold bench sets gmin and says why.
+- **The offset staircase stored its own first step.** The input step was present during
+  phi_az. Fix: zero input until phi_az ends.
+- **A g5v0d10v5 reset switch was 2 GOhm at ss_cold** with a 1.62 V gate. Fix: nfet_01v8 0.42/1.
+- **Level shifter skew 0.78 ns at ss_cold.** Fix: stronger output NMOS and a shorter pull-up.
+- **Decisions dithered over 1 mV of ramp at default tolerances.** With ngspice's default
+  reltol of 1e-3, the 0.05 mV staircase gave q patterns such as 0101111010000110011 around the
+  trip, although the preamp output and the latch inputs were monotonic. The latch's AC-coupled
+  input nodes float, and the loose tolerance let their charge wander. Fix: `reltol=1e-4` for
+  every simulation (`[spice] options`); the same run then decides cleanly.
+
+## Sequencer and benches
+
+- **Reset at time zero was not seen.** A reset that starts low gives no negedge, so the
+  asynchronous-reset flops stayed unknown. Fix: the bench wrapper raises reset after `#0`
+  and releases it at 20 ns.
+- **Icarus 13 `$isunknown` on a concatenation** returned 1 for known values. Fix: test a
+  packed vector.
+- **A missing or miscased .vvp fails silently** under d_cosim (every output low, exit 0, or
+  a hang). ngspice lowers the case of `sim_args`. Fix: lower-case paths, and the column post
+  script fails when `done` never rose.
+- **`>` inside a control-block `let`** is an output redirect in ngspice. Use `gt` and `lt`.
+- **d_cosim and adc_bridge default to 1 ns delays.** They are set to 0.1 ns.
+- **q tested 3 cycles after the strobe** left about 1 ns of margin. The test is at 4 cycles,
+  as en falls, 20 ns after the strobe.
+- **The noise bench's 1e12 H DC path resonated near 1 Hz** and peaked the gain at 10 Hz.
+  Fix: 1e16 H, resonance near 0.01 Hz.
+- **Power measurement failed** because `i(vavdd)` was not saved, and the ngspice error voided
+  every column run. Fix: the deck saves both supply currents.
