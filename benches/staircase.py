@@ -15,6 +15,7 @@ import numpy
 SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in under 8 ns
 WINDOW = 1000e-9  # phi2 starts this long into each conversion
 STEP = 100e-9
+BAND = 0.25e-3  # widest band of ramp over which the decisions may disagree
 WARMUP = 1  # conversions that settle what the operating point leaves behind, not judged
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
@@ -71,16 +72,18 @@ def decisions(table, threshold, start, stop):
 
 
 def trip(found):
-    """Midway between the last low decision and the first high one; the staircase must cross once."""
-    values = [high for _, high, _ in found]
-    if not values or not any(values):
+    """Midway between the highest ramp that q saw low and the lowest that it saw high. Where
+    the two overlap, the decisions in between disagree; up to BAND of that is taken as the
+    latch's own uncertainty, and the trip is still the middle of it."""
+    lows = [ramp for ramp, high, _ in found if not high]
+    highs = [ramp for ramp, high, _ in found if high]
+    if not highs:
         raise ValueError("q never went high in the window: the trip lies above it")
-    first = values.index(True)
-    if first == 0:
+    if not lows or min(ramp for ramp, _, _ in found) in highs:
         raise ValueError("q was high at the first strobe: the trip lies below the window")
-    if not all(values[first:]):
-        raise ValueError("q went low again after it first went high")
-    return (found[first - 1][0] + found[first][0]) / 2
+    if max(lows) - min(highs) > BAND:
+        raise ValueError(f"the decisions disagree over {(max(lows) - min(highs)) * 1e3:.3g} mV of ramp")
+    return (max(lows) + min(highs)) / 2
 
 
 def resolve_time(table, threshold, moment):

@@ -71,6 +71,13 @@ def test_dithered_decisions_fail():
         staircase.trip_figures(table([0.0, 0.0, 0.0, 0.0], flip=1.5 + 1e-3), LEVELS, 0.9)
 
 
+def test_one_disagreeing_strobe_at_the_trip_is_split():
+    # q high one step early, 0.25 mV above the ideal trip, then low again at 0.30 mV: the
+    # trip is the middle of the overlap, 0.275 mV.
+    result = staircase.trip_figures(table([WARM, 0.31, 0.31, 0.31], flip=1.5 + 0.25e-3), LEVELS, 0.9)
+    assert result["trip_mv"] == pytest.approx(0.275, abs=0.005)
+
+
 def test_decide_counts_wrong_strobes():
     clean = table([WARM, 0.2, 0.2], steps=(FINE, FINE, 1e-3))
     assert staircase.decide_figures(clean, LEVELS, 0.9)["wrong_decisions"] == 0
