@@ -25,34 +25,34 @@ C {ipin.sym} -1000 -260 0 0 {name=p18 lab=sh}
 C {ipin.sym} -1000 -240 0 0 {name=p19 lab=sh_b}
 C {iopin.sym} -1000 -220 0 0 {name=p20 lab=avdd}
 C {iopin.sym} -1000 -200 0 0 {name=p21 lab=vss}
-T {UNIT CAPACITORS: 8 x 200 fF, top plates on the gates} 0 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CA1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {UNIT CAPACITORS: 8 x 400 fF (196 um2 each: ratio sigma about 0.06 %), top plates on the gates} 0 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CA1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l22 lab=inap}
 C {lab_pin.sym} 0 -470 0 1 {name=l23 lab=vref}
 T {quiet gate A+: 2 Cu to vref} 20 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -500 0 0 {name=CA2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -500 0 0 {name=CA2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 100 -530 0 1 {name=l24 lab=inap}
 C {lab_pin.sym} 100 -470 0 1 {name=l25 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=CA3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=CA3 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 -530 0 1 {name=l26 lab=inam}
 C {lab_pin.sym} 200 -470 0 1 {name=l27 lab=psig}
 T {active gate A-: signal plate} 220 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CA4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CA4 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -530 0 1 {name=l28 lab=inam}
 C {lab_pin.sym} 300 -470 0 1 {name=l29 lab=ramp}
 T {ramp plate wired to the ramp bus, never switched} 320 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CB1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CB1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 1 {name=l30 lab=inbp}
 C {lab_pin.sym} 400 -470 0 1 {name=l31 lab=vref}
 T {quiet gate B+} 420 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -500 0 0 {name=CB2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -500 0 0 {name=CB2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 -530 0 1 {name=l32 lab=inbp}
 C {lab_pin.sym} 500 -470 0 1 {name=l33 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=CB3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=CB3 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 1 {name=l34 lab=inbm}
 C {lab_pin.sym} 600 -470 0 1 {name=l35 lab=prst}
 T {active gate B-: reset plate, the only one released} 620 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB4 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l36 lab=inbm}
 C {lab_pin.sym} 700 -470 0 1 {name=l37 lab=vref}
 T {ref plate wired to vref} 720 -550 0 0 0.2 0.2 {}
