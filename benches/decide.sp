@@ -1,8 +1,7 @@
 * decide: decisions at 1 mV overdrive within one 100 ns strobe
-* Conversion 0 settles what the operating point leaves behind. Conversion 1 finds the
-* static trip on a 0.05 mV staircase over 3 mV either side of the ideal trip. Conversion 2
-* steps the ramp 1 mV every 100 ns from 30 mV below it, and the post script checks that
-* every strobe 1 mV or more from the static trip decides right.
+* Conversion 0 finds the static trip on a 0.05 mV staircase over 3 mV either side of the
+* ideal trip. Conversion 1 steps the ramp 1 mV every 100 ns from 30 mV below it, and the
+* post script checks that every strobe 1 mV or more from the static trip decides right.
 
 .param pix=1.2 vreset=1.7 r0=0.5
 .param steps=120 fine=0.05m
@@ -23,22 +22,21 @@ xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * PIXEL
 vpixs pixs 0 pwl(0 {vreset} 800n {vreset} 820n {pix} {tconv} {pix} {tconv + 20n} {vreset}
-+ {tconv + 800n} {vreset} {tconv + 820n} {pix} {2 * tconv} {pix} {2 * tconv + 20n} {vreset}
-+ {2 * tconv + 800n} {vreset} {2 * tconv + 820n} {pix})
++ {tconv + 800n} {vreset} {tconv + 820n} {pix})
 xrpix pixs pix 0 sky130_fd_pr__res_high_po w=0.5 l=8
 xcpix pix 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * RAMP
 brs ramps 0 v = (time - floor(time / tconv) * tconv) < 1000n ? r0 :
-+ (time < 2 * tconv ? rstart + fine * min(steps - 1, floor((time - floor(time / tconv) * tconv - 1000n) / 100n)) :
-+ r0 + vreset - pix - 30m + 1m * min(steps - 1, floor((time - 2 * tconv - 1000n) / 100n)))
++ (time < tconv ? rstart + fine * min(steps - 1, floor((time - 1000n) / 100n)) :
++ r0 + vreset - pix - 30m + 1m * min(steps - 1, floor((time - tconv - 1000n) / 100n)))
 xrramp ramps ramp 0 sky130_fd_pr__res_high_po w=1 l=3
 
 xdut avdd dvdd 0 iref pix ramp vref phi_az phi1 s1 s2 phi2 en q column
 
 .control
 save v(pix) v(ramp) v(q) v(en)
-let tstop = 3 * tconv
+let tstop = 2 * tconv
 tran 0.5n $&tstop
 set wr_singlescale
 set wr_vecnames
@@ -46,7 +44,7 @@ wrdata strobes.txt v(en) v(q) v(ramp)
 
 * LEVELS THE RUN SIMULATED
 let conversion = 0
-while conversion < 3
+while conversion < 2
   let t_reset = conversion * tconv + 715n
   let t_signal = conversion * tconv + 995n
   meas tran vrst find v(pix) at=$&t_reset

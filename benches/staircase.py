@@ -16,7 +16,6 @@ SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in un
 WINDOW = 1000e-9  # phi2 starts this long into each conversion
 STEP = 100e-9
 BAND = 0.25e-3  # widest band of ramp over which the decisions may disagree
-WARMUP = 1  # conversions that settle what the operating point leaves behind, not judged
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
@@ -106,19 +105,19 @@ def conversion(table, levels, threshold, number, tconv):
 def trip_figures(table, levels, threshold):
     tconv = level(levels, "tconv_ns") * 1e-9
     trips = []
-    for number in range(WARMUP, WARMUP + 3):
+    for number in range(3):
         found, ideal = conversion(table, levels, threshold, number, tconv)
         trips.append((trip(found) - ideal) * 1e3)
     return {"trip_mv": trips[0], "shift50_mv": trips[1] - trips[0], "shift100_mv": trips[2] - trips[0]}
 
 
 def decide_figures(table, levels, threshold):
-    """The first judged conversion finds the static trip on a fine staircase; the next steps
-    1 mV each strobe through it, and every strobe 1 mV or more from that trip must decide right."""
+    """Conversion 0 finds the static trip on a fine staircase; conversion 1 steps 1 mV each
+    strobe through it, and every strobe 1 mV or more from that trip must decide right."""
     tconv = level(levels, "tconv_ns") * 1e-9
-    fine, ideal_fine = conversion(table, levels, threshold, WARMUP, tconv)
+    fine, ideal_fine = conversion(table, levels, threshold, 0, tconv)
     static = trip(fine) - ideal_fine
-    coarse, ideal_coarse = conversion(table, levels, threshold, WARMUP + 1, tconv)
+    coarse, ideal_coarse = conversion(table, levels, threshold, 1, tconv)
     if len(coarse) < 10:
         raise ValueError("too few strobes in the 1 mV staircase")
     wrong, checked, first_high = 0, 0, None

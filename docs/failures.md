@@ -36,6 +36,12 @@ at tt unless a corner is named.
   devices W = 0.42 um, L = 2 um in strong inversion; 57, 74 and 51 deg at tt, ss_cold and
   ff_hot, with the output common mode 0.14 to 0.18 V below `vocm`.
 
+- **Trip sigma 0.90 mV against a 1 mV limit, from the capacitor ratio.** At pix 0.7 V
+  (a 1.0 V signal) 30 seeds gave 0.90 mV; the same eight seeds gave 0.17 mV at pix 1.7 V,
+  where the signal is zero. So the ratio Csig/Cramp, about 0.085 % sigma with 200 fF units,
+  made most of it, more than the 0.07 % that the plan assumed, and one seed came within
+  0.03 mV of the bench's 3 mV window. Fix: 400 fF units (14 x 14 um).
+
 ## Latch and level shifter
 
 - **Wrong decision at ff_hot with a NAND SR latch.** Each decision node's load depended on
@@ -58,6 +64,26 @@ at tt unless a corner is named.
 
 ## Sequencer and benches
 
+- **The first conversions after the operating point tripped up to 1.2 mV away from the
+  later ones.** Four conversions at the same offset gave -1.18, -0.33, -0.03 and +0.08 mV,
+  and the first one's error showed up as a 0.35 to 0.45 mV "shift" for 50 mV of offset.
+  The phase sources started low, so the operating point was taken with the gates floating.
+  In auto-zero the common-mode loop must then move the four gates' 3.4 pF, which takes
+  about 0.4 us, and it gets only 400 ns of each conversion to do it. Fix: the staircase
+  benches start their phases in auto-zero, as the column sits between conversions; the four
+  conversions then trip within 0.001 mV of each other. The column bench cannot start the
+  sequencer in auto-zero, so it judges its second conversion. In use, the first three
+  conversions after power-up carry this error unless auto-zero is held for about 3 us;
+  that stands in `signoff/pending`.
+- **d_cosim stopped with "time reversal ... in Icarus Shim VPI"** in 4 of 20 column runs.
+  The ramp was a B-source whose corners ngspice did not know, and a rejected step crossed a
+  sequencer edge. Fix: the ramp is a PWL, which gives ngspice its corners as breakpoints,
+  and its steps start 2 ns after the clock edge.
+- **One strobe disagreed at ff_hot.** On the 0.05 mV staircase q went high one step early
+  and low again at the next, in every ff_hot decide run; the trip measure refused the run.
+  The latch's resolution there is about 0.05 mV of ramp (0.4 mV at its inputs). Fix: the
+  measure takes the middle of the band where decisions disagree, up to 0.25 mV wide, and
+  still refuses a wider band.
 - **Reset at time zero was not seen.** A reset that starts low gives no negedge, so the
   asynchronous-reset flops stayed unknown. Fix: the bench wrapper raises reset after `#0`
   and releases it at 20 ns.
@@ -74,3 +100,7 @@ at tt unless a corner is named.
   Fix: 1e16 H, resonance near 0.01 Hz.
 - **Power measurement failed** because `i(vavdd)` was not saved, and the ngspice error voided
   every column run. Fix: the deck saves both supply currents.
+- **signoff did not see `{pix}` in a B-source.** The decide row sets pix, and signoff
+  refused the deck because its check reads only V, I, R and C lines, braces, quotes and
+  `=` values. The pixel is now a PWL voltage source with `{pix}` in it, which is the plainer
+  stimulus anyway.
