@@ -1,14 +1,14 @@
 * column: whole column with its sequencer, one conversion of a 32-step window
-* Two conversions run back to back and the second is judged: the first settles what the
-* operating point leaves behind, as conversions do in use. The sequencer runs in Icarus
-* through d_cosim. Every phase crosses a bridge with 0.2 ns
+* The sequencer holds the column in reset, and so in auto-zero, for the first 4 us, as after
+* power-up; the conversion that follows is judged. The sequencer runs in Icarus through
+* d_cosim. Every phase crosses a bridge with 0.2 ns
 * edges and then the column's own input buffers. The ideal code comes from the pixel and
 * ramp levels that this run simulates, by the post script. The window starts 16.5 steps
 * below the ideal trip, so the ideal code is 17 when the pixel and ramp settle as drawn.
 
 .param pix=1.2 fpn=0
 .param vreset=1.7 r0=0.5
-.param tramp=1027n tconv=4300n
+.param tramp=5007n
 .csparam avdd_level={vdd}
 .csparam dvdd_level={dvdd}
 .param rstart='r0 + vreset - pix - 0.0165'
@@ -24,15 +24,14 @@ xrvref vrefs vref 0 sky130_fd_pr__res_high_po w=1 l=3
 xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * PIXEL
-* Reset level, then the signal level from 800 ns into each conversion, both carrying the
-* pixel offset. The source follower is a poly resistor and the column line a MIM capacitor.
-vpixs pixs 0 pwl(0 {vreset + fpn} 800n {vreset + fpn} 820n {pix + fpn} {tconv + 25n} {pix + fpn}
-+ {tconv + 45n} {vreset + fpn} {tconv + 800n} {vreset + fpn} {tconv + 820n} {pix + fpn})
+* Reset level, then the signal level once S1 has opened, both carrying the pixel offset.
+* The source follower is a poly resistor and the column line a MIM capacitor.
+vpixs pixs 0 pwl(0 {vreset + fpn} 4780n {vreset + fpn} 4800n {pix + fpn})
 xrpix pixs pix 0 sky130_fd_pr__res_high_po w=0.5 l=8
 xcpix pix 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * RAMP
-* Parked at r0 through auto-zero and sampling; 2 ns after each phi2 starts it moves to the
+* Parked at r0 through auto-zero and sampling; 2 ns after phi2 starts it moves to the
 * window's start and then steps 1 mV every 100 ns with 5 ns edges, through the ramp
 * buffer's resistance. A PWL gives ngspice its corners as breakpoints: a step that ngspice
 * rejects and retakes across a sequencer edge stops the co-simulation.
@@ -53,23 +52,7 @@ vramps ramps 0 pwl(
 + {tramp + 2505n} {rstart + 25m} {tramp + 2600n} {rstart + 25m} {tramp + 2605n} {rstart + 26m} {tramp + 2700n} {rstart + 26m}
 + {tramp + 2705n} {rstart + 27m} {tramp + 2800n} {rstart + 27m} {tramp + 2805n} {rstart + 28m} {tramp + 2900n} {rstart + 28m}
 + {tramp + 2905n} {rstart + 29m} {tramp + 3000n} {rstart + 29m} {tramp + 3005n} {rstart + 30m} {tramp + 3100n} {rstart + 30m}
-+ {tramp + 3105n} {rstart + 31m} {tramp + 3200n} {rstart + 31m} {tramp + 3220n} {r0} {tramp + tconv} {r0}
-+ {tramp + tconv + 20n} {rstart} {tramp + tconv + 100n} {rstart + 0m} {tramp + tconv + 105n} {rstart + 1m} {tramp + tconv + 200n} {rstart + 1m}
-+ {tramp + tconv + 205n} {rstart + 2m} {tramp + tconv + 300n} {rstart + 2m} {tramp + tconv + 305n} {rstart + 3m} {tramp + tconv + 400n} {rstart + 3m}
-+ {tramp + tconv + 405n} {rstart + 4m} {tramp + tconv + 500n} {rstart + 4m} {tramp + tconv + 505n} {rstart + 5m} {tramp + tconv + 600n} {rstart + 5m}
-+ {tramp + tconv + 605n} {rstart + 6m} {tramp + tconv + 700n} {rstart + 6m} {tramp + tconv + 705n} {rstart + 7m} {tramp + tconv + 800n} {rstart + 7m}
-+ {tramp + tconv + 805n} {rstart + 8m} {tramp + tconv + 900n} {rstart + 8m} {tramp + tconv + 905n} {rstart + 9m} {tramp + tconv + 1000n} {rstart + 9m}
-+ {tramp + tconv + 1005n} {rstart + 10m} {tramp + tconv + 1100n} {rstart + 10m} {tramp + tconv + 1105n} {rstart + 11m} {tramp + tconv + 1200n} {rstart + 11m}
-+ {tramp + tconv + 1205n} {rstart + 12m} {tramp + tconv + 1300n} {rstart + 12m} {tramp + tconv + 1305n} {rstart + 13m} {tramp + tconv + 1400n} {rstart + 13m}
-+ {tramp + tconv + 1405n} {rstart + 14m} {tramp + tconv + 1500n} {rstart + 14m} {tramp + tconv + 1505n} {rstart + 15m} {tramp + tconv + 1600n} {rstart + 15m}
-+ {tramp + tconv + 1605n} {rstart + 16m} {tramp + tconv + 1700n} {rstart + 16m} {tramp + tconv + 1705n} {rstart + 17m} {tramp + tconv + 1800n} {rstart + 17m}
-+ {tramp + tconv + 1805n} {rstart + 18m} {tramp + tconv + 1900n} {rstart + 18m} {tramp + tconv + 1905n} {rstart + 19m} {tramp + tconv + 2000n} {rstart + 19m}
-+ {tramp + tconv + 2005n} {rstart + 20m} {tramp + tconv + 2100n} {rstart + 20m} {tramp + tconv + 2105n} {rstart + 21m} {tramp + tconv + 2200n} {rstart + 21m}
-+ {tramp + tconv + 2205n} {rstart + 22m} {tramp + tconv + 2300n} {rstart + 22m} {tramp + tconv + 2305n} {rstart + 23m} {tramp + tconv + 2400n} {rstart + 23m}
-+ {tramp + tconv + 2405n} {rstart + 24m} {tramp + tconv + 2500n} {rstart + 24m} {tramp + tconv + 2505n} {rstart + 25m} {tramp + tconv + 2600n} {rstart + 25m}
-+ {tramp + tconv + 2605n} {rstart + 26m} {tramp + tconv + 2700n} {rstart + 26m} {tramp + tconv + 2705n} {rstart + 27m} {tramp + tconv + 2800n} {rstart + 27m}
-+ {tramp + tconv + 2805n} {rstart + 28m} {tramp + tconv + 2900n} {rstart + 28m} {tramp + tconv + 2905n} {rstart + 29m} {tramp + tconv + 3000n} {rstart + 29m}
-+ {tramp + tconv + 3005n} {rstart + 30m} {tramp + tconv + 3100n} {rstart + 30m} {tramp + tconv + 3105n} {rstart + 31m})
++ {tramp + 3105n} {rstart + 31m})
 xrramp ramps ramp 0 sky130_fd_pr__res_high_po w=1 l=3
 
 * COLUMN
@@ -87,40 +70,40 @@ aout [phi_azd phi1d s1d s2d phi2d end c9d c8d c7d c6d c5d c4d c3d c2d c1d c0d do
 .control
 save i(vavdd) i(vdvdd) v(pix) v(ramp) v(q) v(done) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(xdut.outp) v(xdut.outm) v(xdut.xlatch.inp) v(xdut.xlatch.inm)
-tran 0.5n 8620n
+tran 0.5n 8310n
 
 * LEVELS THE RUN SIMULATED
-meas tran vrst_v find v(pix) at=5040n
-meas tran vsig_v find v(pix) at=5300n
-meas tran r0_v find v(ramp) at=5300n
-meas tran ramp_first_v find v(ramp) at=5405n
-meas tran ramp_last_v find v(ramp) at=8505n
-meas tran done_v find v(done) at=8600n
-meas tran ovr_v find v(ovr) at=8600n
-meas tran c0_v find v(c0) at=8600n
-meas tran c1_v find v(c1) at=8600n
-meas tran c2_v find v(c2) at=8600n
-meas tran c3_v find v(c3) at=8600n
-meas tran c4_v find v(c4) at=8600n
-meas tran c5_v find v(c5) at=8600n
-meas tran c6_v find v(c6) at=8600n
-meas tran c7_v find v(c7) at=8600n
-meas tran c8_v find v(c8) at=8600n
-meas tran c9_v find v(c9) at=8600n
+meas tran vrst_v find v(pix) at=4715n
+meas tran vsig_v find v(pix) at=4980n
+meas tran r0_v find v(ramp) at=4980n
+meas tran ramp_first_v find v(ramp) at=5085n
+meas tran ramp_last_v find v(ramp) at=8185n
+meas tran done_v find v(done) at=8280n
+meas tran ovr_v find v(ovr) at=8280n
+meas tran c0_v find v(c0) at=8280n
+meas tran c1_v find v(c1) at=8280n
+meas tran c2_v find v(c2) at=8280n
+meas tran c3_v find v(c3) at=8280n
+meas tran c4_v find v(c4) at=8280n
+meas tran c5_v find v(c5) at=8280n
+meas tran c6_v find v(c6) at=8280n
+meas tran c7_v find v(c7) at=8280n
+meas tran c8_v find v(c8) at=8280n
+meas tran c9_v find v(c9) at=8280n
 
 * POWER
-* Average over the second conversion, from its phi_az to the next one. It includes the
+* Average over one conversion, from its phi_az to the next one. It includes the
 * phase level shifters and the reference current, which the specification's budget leaves out.
-meas tran iavdd avg i(vavdd) from=4320n to=8620n
-meas tran idvdd avg i(vdvdd) from=4320n to=8620n
+meas tran iavdd avg i(vavdd) from=4005n to=8305n
+meas tran idvdd avg i(vdvdd) from=4005n to=8305n
 let avdd_uw = -iavdd * avdd_level * 1e6
 let dvdd_uw = -idvdd * dvdd_level * 1e6
 let total_uw = avdd_uw + dvdd_uw
 print avdd_uw dvdd_uw total_uw
 
 * LATCH INPUT WINDOW
-meas tran latch_in_min min v(xdut.xlatch.inp) from=4730n to=8600n
-meas tran latch_in_max max v(xdut.xlatch.inp) from=4730n to=8600n
-meas tran latch_im_min min v(xdut.xlatch.inm) from=4730n to=8600n
-meas tran latch_im_max max v(xdut.xlatch.inm) from=4730n to=8600n
+meas tran latch_in_min min v(xdut.xlatch.inp) from=4410n to=8280n
+meas tran latch_in_max max v(xdut.xlatch.inp) from=4410n to=8280n
+meas tran latch_im_min min v(xdut.xlatch.inm) from=4410n to=8280n
+meas tran latch_im_max max v(xdut.xlatch.inm) from=4410n to=8280n
 .endc

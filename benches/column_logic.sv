@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // Sequencer with its clock, reset and ramp step counter, for d_cosim inside ngspice.
 module column_logic #(
-  parameter int STEPS = 32  // 1024 in use
+  parameter int STEPS = 32,       // 1024 in use
+  parameter int RESET_NS = 4000   // auto-zero held in reset before the first conversion
 ) (
   input  logic       q,
   output logic       phi_az,
@@ -16,7 +17,8 @@ module column_logic #(
 );
 
   // CLOCK AND RESET
-  // Rising edges at 5 + 10k ns; reset covers the first two, so conversions start at 25 ns.
+  // Rising edges at 5 + 10k ns. Reset holds the column in auto-zero for RESET_NS, as after
+  // power-up, so the first conversion starts settled (at 4005 ns by default).
   logic clk = 1'b0;
   logic rst_n = 1'b1;
 
@@ -26,7 +28,7 @@ module column_logic #(
   // starts low is never seen by an edge-triggered flop and leaves every output unknown.
   initial begin
     #0 rst_n = 1'b0;
-    #20 rst_n = 1'b1;
+    #(RESET_NS) rst_n = 1'b1;
   end
 
   // RAMP STEP COUNTER

@@ -62,10 +62,12 @@ module seq #(
   assign phi2_next = cycle_next >= WIDTH'(PHI2_START) && cycle_next < WIDTH'(PHI2_END);
   assign en_next = phi2_next && step_cycle_next >= STEP_WIDTH'(EN_START);
 
+  // In reset the column sits in auto-zero with its sampling switches open, so a column held
+  // in reset after power-up starts its first conversion settled.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phi_az <= 1'b0;
-      phi1 <= 1'b0;
+      phi_az <= 1'b1;
+      phi1 <= 1'b1;
       s1 <= 1'b0;
       s2 <= 1'b0;
       phi2 <= 1'b0;

@@ -4,6 +4,8 @@
 
 * LOGIC
 * column_logic.vvp must be in the working directory; ngspice lowers the case of sim_args.
+* Build it with a 20 ns reset: iverilog -g2012 -P column_logic.RESET_NS=20 -o column_logic.vvp
+* -s column_logic benches/column_logic.sv rtl/seq.sv
 .model logic d_cosim simulation="ivlng" sim_args=["column_logic.vvp"] delay=0.1n
 .model to_digital adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n
 .model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
@@ -30,7 +32,6 @@ vq q 0 pwl(0 0 2210n 0 2210.2n {dvdd} 4400n {dvdd} 4400.2n 0)
 tran 0.1n 8.6u
 
 * PHASE EDGES
-meas tran phi_az_rise when v(phi_az)=0.9 rise=1
 meas tran phi_az_fall when v(phi_az)=0.9 fall=1
 meas tran phi1_fall when v(phi1)=0.9 fall=1
 meas tran s1_rise when v(s1)=0.9 rise=1
@@ -44,7 +45,7 @@ meas tran en_fall_first when v(en)=0.9 fall=1
 meas tran en_rise_last when v(en)=0.9 rise=32
 meas tran done_rise when v(done)=0.9 rise=1
 meas tran done_fall when v(done)=0.9 fall=1
-meas tran phi_az_next when v(phi_az)=0.9 rise=2
+meas tran phi_az_next when v(phi_az)=0.9 rise=1 from=1u
 meas tran ovr_rise when v(ovr)=0.9 rise=1
 
 * CODE READBACK

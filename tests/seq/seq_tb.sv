@@ -107,8 +107,8 @@ module seq_tb #(
   endtask
 
   task automatic check_idle(input string when);
-    check(outputs === '0,
-          $sformatf("outputs not cleared %s", when));
+    check(outputs === {2'b11, 16'b0},
+          $sformatf("outputs not in auto-zero and cleared %s", when));
   endtask
 
   always @(negedge clk) begin

@@ -70,11 +70,12 @@ at tt unless a corner is named.
   The phase sources started low, so the operating point was taken with the gates floating.
   In auto-zero the common-mode loop must then move the four gates' 3.4 pF, which takes
   about 0.4 us, and it gets only 400 ns of each conversion to do it. Fix: the staircase
-  benches start their phases in auto-zero, as the column sits between conversions; the four
-  conversions then trip within 0.001 mV of each other. The column bench cannot start the
-  sequencer in auto-zero, so it judges its second conversion. In use, the first three
-  conversions after power-up carry this error unless auto-zero is held for about 3 us;
-  that stands in `signoff/pending`.
+  benches start their phases in auto-zero, as the column sits between conversions; four
+  conversions then trip within 0.001 mV of each other. The sequencer now holds the column
+  in auto-zero while it is in reset, and the column bench keeps it there for 4 us before
+  the conversion it judges. Before that change the column bench judged a second
+  conversion, and at ss_cold every level still came out 1 LSB low; with the 4 us reset the
+  ss_cold codes are exact.
 - **d_cosim stopped with "time reversal ... in Icarus Shim VPI"** in 4 of 20 column runs.
   The ramp was a B-source whose corners ngspice did not know, and a rejected step crossed a
   sequencer edge. Fix: the ramp is a PWL, which gives ngspice its corners as breakpoints,
