@@ -16,6 +16,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 LOOPS = ("cmfb", "az")
 QUANTITIES = ("vx", "vy", "ip")
 
@@ -26,21 +28,12 @@ class InputError(Exception):
 
 def read_table(path):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames): complex vectors as name re, name im."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise InputError(f"{path}: fewer than two data rows")
-    names = lines[0]
+    try:
+        names, data = wrdata.read(path)
+    except ValueError as error:
+        raise InputError(str(error)) from None
     if names[0] != "frequency":
         raise InputError(f"{path}: first column is {names[0]!r}, not frequency")
-    try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise InputError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise InputError(f"{path}: rows do not match the header")
     if not np.all(np.isfinite(data)):
         raise InputError(f"{path}: values not finite")
     frequency = data[:, 0]

@@ -13,6 +13,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 F_LOW = 1.0
@@ -42,23 +44,11 @@ class BenchError(Exception):
 
 def read_columns(path):
     """A wrdata file with a header of vector names: returns the names and the columns."""
-    if not os.path.isfile(path):
-        raise BenchError(f"missing file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: too few lines")
-    names = lines[0]
-    columns = [[] for _ in names]
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise BenchError(f"{path}:{number}: {len(row)} values under {len(names)} names")
-        for column, text in zip(columns, row):
-            try:
-                column.append(float(text))
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number: {text}") from None
-    return names, columns
+    try:
+        names, data = wrdata.read(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return names, [list(map(float, column)) for column in data.T]
 
 
 def check_grid(path, frequency):

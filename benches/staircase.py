@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy
 
+import wrdata
+
 SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in under 8 ns
 WINDOW = 1000e-9  # phi2 starts this long into each conversion
 STEP = 100e-9
@@ -20,16 +22,10 @@ LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 def read_strobes(path):
-    """Columns time, en, q, ramp, with a header line, as wrdata writes them."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3 or "time" not in lines[0]:
-        raise ValueError(f"{path} has no header or no data")
-    try:
-        table = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != 4 or not numpy.all(numpy.isfinite(table)):
-        raise ValueError(f"{path} is not four finite columns")
+    """Columns time, en, q, ramp, as wrdata writes them."""
+    names, table = wrdata.read(path)
+    if names[0] != "time" or table.shape[1] != 4 or not numpy.all(numpy.isfinite(table)):
+        raise ValueError(f"{path} is not four finite columns under time")
     if numpy.any(numpy.diff(table[:, 0]) < 0):
         raise ValueError(f"{path}: time goes backwards")
     return table.T

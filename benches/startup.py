@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 CURRENT_BAND = 0.05
 VOLTAGE_BAND = 0.020
 FINAL_WINDOW = 0.05
@@ -22,19 +24,10 @@ class InputError(Exception):
 
 def read_table(path):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames) by name."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise InputError(f"{path}: fewer than two data rows")
-    names = lines[0]
     try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
+        names, data = wrdata.read(path)
     except ValueError as error:
-        raise InputError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise InputError(f"{path}: rows do not match the header")
+        raise InputError(str(error)) from None
     if not np.all(np.isfinite(data)):
         raise InputError(f"{path}: values not finite")
     columns = dict(zip(names, data.T))
