@@ -14,14 +14,7 @@
 .param rstart='r0 + vreset - pix - 0.0165'
 .include $ROOT/spice/column.spice
 
-* SUPPLIES AND REFERENCES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-iiref avdd iref 5u
-riref avdd iref 100meg
-vvrefs vrefs 0 {vreset}
-xrvref vrefs vref 0 sky130_fd_pr__res_high_po w=1 l=3
-xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.include $ROOT/benches/supplies.spice
 
 * PIXEL
 * Reset level, then the signal level once S1 has opened, both carrying the pixel offset.

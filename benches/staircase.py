@@ -16,7 +16,6 @@ import wrdata
 
 SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in under 8 ns
 WINDOW = 1000e-9  # phi2 starts this long into each conversion
-STEP = 100e-9
 BAND = 0.25e-3  # widest band of ramp over which the decisions may disagree
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
