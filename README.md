@@ -58,7 +58,7 @@ shifters and the 5 uA reference current, which the specification's budget leaves
 Not built yet, and listed in `signoff/pending`: the drawn and extracted core, the model
 (`model_agreement` rows), the sequencer's OpenROAD flow (`sequencer_route`, `_setup`,
 `_hold`), the planted faults, `make corners` and `make mc`, the range crossings, the full
-1024-step run and a datasheet. `.ci/run` took 803 s (13.4 minutes) on 8 cores in its last run; it gave the same figures as the run before it (745 s).
+1024-step run and a datasheet. `.ci/run` took 745 to 904 s (12 to 15 minutes) on 8 cores over its last three runs, which gave the same figures.
 
 ## Use
 
