@@ -6,13 +6,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl typ test unit signoff clean
+.PHONY: all netlists copies rtl typ test unit signoff clean
 
-all: netlists rtl
+all: netlists copies rtl
 
 # MAIN JOB
 # The whole column at tt: ten pixel levels, with and without 50 mV of pixel offset.
-typ: netlists rtl
+typ: netlists copies rtl
 	signoff sim signoff/kokcolumncds.toml column --corner tt
 
 # CHECKS
@@ -21,7 +21,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists copies rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -36,9 +36,88 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# SUBCIRCUIT COPIES
+# xschem comments out a top-level .subckt and .ends. The drawn core's schematic is its SPICE
+# level with its three leaf cells below it; bias and latch get plain copies for the benches
+# of the core's own configuration, which lists the core alone.
+copies: build/spice/core.spice build/spice/bias.spice build/spice/latch.spice
+
+build/spice/core.spice: spice/core.spice $(NETLISTS)
+	@mkdir -p build/spice
+	{ cat spice/core.spice; for cell in preamp cmfb sampler; do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; done; } > $@
+
+build/spice/%.spice: build/xschem/%.spice
+	@mkdir -p build/spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
 # LOGIC
 rtl: build/rtl/column_logic.vvp
 
 build/rtl/column_logic.vvp: benches/column_logic.sv rtl/seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s column_logic benches/column_logic.sv rtl/seq.sv
+
+# RECORDS OUTSIDE CI
+# Long sweeps run by hand; doc/runs.md keeps what each gave. Each has its own folder in build/.
+MC_SAMPLES ?= 200
+MC_CORES ?= 3
+CORES ?= 2
+BENCHES = $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("signoff/kokcolumncds.toml", "rb"))["bench"]))')
+CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_passives_low,x_fast_passives_high
+BLOCK_DECKS := build/crossings/decks/latch_tran.sp build/crossings/decks/lshift_tran.sp
+
+.PHONY: mc corners crossings
+
+# The trip bench at tt and pix 0.7 V, one run for each fixed seed. The summary is written
+# even when a row misses, and the target still fails then.
+mc: all
+	@mkdir -p build/mc
+	signoff sim signoff/kokcolumncds.toml trip --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc/run > build/mc/sim.log 2>&1; \
+	status=$$?; cat build/mc/sim.log; \
+	python3 benches/mismatch.py --samples $(MC_SAMPLES) build/mc/run/spec/trip build/mc/trip.csv doc/trip_histogram.png > build/mc/summary.txt && \
+	cat build/mc/summary.txt && exit $$status
+
+corners: all
+	signoff sim signoff/kokcolumncds.toml $(BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out build/corners
+
+# Block benches first, then the column's at pix 0.7 V; the second runs even when the first misses a row.
+crossings: all $(BLOCK_DECKS)
+	signoff sim runs/crossings.toml gain loops startup latch_tran lshift_tran --corner $(CROSSINGS) \
+	  --samples 0 -j $(CORES) --out build/crossings/blocks; \
+	status=$$?; \
+	signoff sim runs/crossings.toml decide column --corner $(CROSSINGS) --at pix=0.7 \
+	  --samples 0 -j $(CORES) --out build/crossings/pixel && exit $$status
+
+# The block decks name their own kit section, temperature and supplies for a run by hand.
+# These copies leave all three to the corner, and the cells to signoff.
+build/crossings/decks/%.sp: tests/blocks/%.sp
+	@mkdir -p build/crossings/decks
+	sed -e '/^\.lib /d' -e '/^\.temp /d' -e 's/^\.param avdd=[^ ]* dvdd=[^ ]*/.param avdd={vdd}/' -e '/^\.subckt /,/^\.ends/d' $< > $@
+	@grep -q '^\.param avdd={vdd}' $@ || { echo "$<: no '.param avdd=... dvdd=...' line to replace"; rm -f $@; exit 1; }
+
+# WHOLE-COLUMN SPECIAL CASES
+# No CI rows: each target runs its benches through benches/column_runs.toml into its own
+# folder under build/runs, and doc/column_runs.md records the results. A missed row does not
+# stop the target, so that the record is complete.
+RUNS := benches/column_runs.toml
+RUN_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: backtoback outofrange column1024
+
+backtoback: netlists copies rtl
+	-signoff sim $(RUNS) backtoback --corner $(RUN_CORNERS) -j 2 --out build/runs/backtoback
+
+outofrange: netlists copies rtl
+	-signoff sim $(RUNS) outofrange --corner $(RUN_CORNERS) -j 2 --out build/runs/outofrange
+
+# The full conversion runs about ten minutes, once at gmin 1e-15 and once at the default.
+column1024: netlists copies rtl build/rtl/column_logic_1024.vvp
+	-signoff sim $(RUNS) window32 --corner ff_hot -j 2 --out build/runs/window32
+	-signoff sim $(RUNS) column1024 --corner ff_hot -j 2 --out build/runs/column1024
+	for gmin in 1e-15 0; do echo "== gmin $$gmin"; python3 benches/column_runs.py compare \
+	  build/runs/column1024/spec/column1024/ff_hot_hold_gmin_$$gmin build/runs/window32/spec/window32/ff_hot_hold_gmin_$$gmin; done
+
+build/rtl/column_logic_1024.vvp: benches/column_logic.sv rtl/seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -P column_logic.STEPS=1024 -o $@ -s column_logic benches/column_logic.sv rtl/seq.sv

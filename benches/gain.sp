@@ -4,6 +4,9 @@
 * gates take their DC from bench-only inductors. tau_ns comes from the -3 dB frequency of
 * the ramp-to-output response.
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/sidewall.spice
+.include $ROOT/build/spice/bias.spice
+.include $ROOT/build/spice/latch.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -24,6 +27,9 @@ vs2b s2_b 0 0
 vsh sh 0 0
 vshb sh_b 0 {vdd}
 xcore outp outm pix ramp vref phi_az phi_az_b phi1 phi1_b s1 s1_b s2 s2_b sh sh_b iref vbnc vbc vbp vbpc vocm avdd 0 core
+* gain resistor sidewall, an estimated load
+xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall l=160
 
 * LATCH INPUT
 * latch in its comparison phase, between strobes

@@ -1,5 +1,7 @@
 * loops: CMFB and auto-zero loop gains by Tian's double injection
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+.include $ROOT/spice/sidewall.spice
 vpix pix 0 1.2
 vramp ramp 0 0.5
 vvref vref 0 1.7
@@ -20,7 +22,7 @@ lcdc1 cinap coutm 1e12
 lcdc2 cinam coutp 1e12
 lcdc3 cinbp coutp 1e12
 lcdc4 cinbm coutm 1e12
-* wire loads of core.spice, latch stand-in
+* estimated wire loads, latch, resistor sidewall
 cwcoutp coutp 0 5f
 cwcoutm coutm 0 5f
 cwcinap cinap 0 3f
@@ -28,8 +30,10 @@ cwcinam cinam 0 3f
 cwcinbp cinbp 0 3f
 cwcinbm cinbm 0 3f
 cwccmc ccmcy 0 3f
-clcoutp coutp 0 15f
-clcoutm coutm 0 15f
+vcphi2 cphi2 0 {dvdd}
+xclatch coutp coutm 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
+xcsidewall coutp xcpreamp.r1 xcpreamp.r2 xcpreamp.r3 xcpreamp.r4 xcpreamp.r5 xcpreamp.r6 xcpreamp.r7
++ xcpreamp.r8 coutm 0 sidewall l=160
 
 * AUTO-ZERO LOOP, AUTO-ZERO PHASE
 * core wiring copied, break between preamp and sampler outputs
@@ -44,6 +48,7 @@ vaprobep asoutp aoutp dc 0 ac 1
 vaprobem asoutm aoutm dc 0 ac 1 180
 iainjp 0 aoutp dc 0 ac 0
 iainjm 0 aoutm dc 0 ac 0 180
+* estimated wire loads, latch in auto-zero, resistor sidewall
 cwaoutp aoutp 0 5f
 cwaoutm aoutm 0 5f
 cwainap ainap 0 3f
@@ -51,8 +56,10 @@ cwainam ainam 0 3f
 cwainbp ainbp 0 3f
 cwainbm ainbm 0 3f
 cwacmc acmc 0 3f
-claoutp aoutp 0 15f
-claoutm aoutm 0 15f
+vaaz aaz 0 {dvdd}
+xalatch aoutp aoutm aaz 0 0 aq aqb avcm2 dvdd 0 latch
+xasidewall aoutp xapreamp.r1 xapreamp.r2 xapreamp.r3 xapreamp.r4 xapreamp.r5 xapreamp.r6 xapreamp.r7
++ xapreamp.r8 aoutm 0 sidewall l=160
 
 .control
 set wr_singlescale

@@ -6,6 +6,7 @@
 * The noise input source is the ramp source. benches/noise.py integrates the per-device densities
 * that this deck writes and prints the figures.
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/sidewall.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -26,17 +27,16 @@ vs2b s2_b 0 0
 vsh sh 0 0
 vshb sh_b 0 {vdd}
 xcore outp outm pix ramp vref phi_az phi_az_b phi1 phi1_b s1 s1_b s2 s2_b sh sh_b iref vbnc vbc vbp vbpc vocm avdd 0 core
+* gain resistor sidewall, an estimated load
+xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall l=160
 
 * LATCH INPUT
-* The latch's AC-coupled input nodes; the same two names stand in the .control block (set lp, lm).
-* Without the latch cell: drop xlatch and its DC paths, load outp/outm with 15 fF and set lp=outp lm=outm.
 * latch in its comparison phase, between strobes
 vlaz latch_az 0 0
 vphi2 phi2 0 {dvdd}
 ven en 0 0
 xlatch outp outm latch_az phi2 en q qb vcm2 dvdd 0 latch
-* clp outp 0 15f
-* clm outm 0 15f
 
 * BENCH-ONLY DC PATHS
 * Each floating node gets its DC from an ideal inductor, the preamp gates from the output they are

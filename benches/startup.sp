@@ -1,7 +1,9 @@
 * startup: core and bias from supplies ramped up in 1 us, auto-zero phase held
 .include $ROOT/spice/core.spice
+.include $ROOT/spice/sidewall.spice
 .param iref_on=5u rref_on=100meg
 vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 * reference current source with finite output resistance
 iref avdd vbn pwl(0 0 1u {iref_on})
 rref avdd vbn {rref_on}
@@ -12,14 +14,21 @@ xbias vbn vbnc vbc vbp vbpc vocm vcm2 avdd 0 bias
 * phases at power-up: phi_az and phi1 follow AVDD, the rest off
 xcore outp outm pix ramp vref avdd 0 avdd 0 0 avdd 0 avdd 0 avdd
 + vbn vbnc vbc vbp vbpc vocm avdd 0 core
-* latch stand-in
-clp outp 0 15f
-clm outm 0 15f
+* gain resistor sidewall, an estimated load
+xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall l=160
+* LATCH LOAD
+* in auto-zero, as the sequencer holds it in reset after power-up
+vlaz latch_az 0 pwl(0 0 1u {dvdd})
+vphi2 phi2 0 0
+ven en 0 0
+xlatch outp outm latch_az phi2 en q qb vcm2 dvdd 0 latch
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vavdd#branch v(outp) v(outm) v(vbn) v(vbnc) v(vbc) v(vbp) v(vbpc) v(vocm) v(vcm2)
+save vavdd#branch v(outp) v(outm) v(vbn) v(vbnc) v(vbc) v(vbp) v(vbpc) v(vocm) v(vcm2) v(xcore.cmc)
++ v(xcore.inap) v(xcore.inam) v(xcore.inbp) v(xcore.inbm) v(xlatch.inp) v(xlatch.inm)
 tran 5n 20u 0 5n
 let iavdd = -i(vavdd)
 let vcm = (v(outp)+v(outm))/2
@@ -40,5 +49,15 @@ meas tran noref_vocm find v(vocm) at=19.9u
 meas tran noref_vcm2 find v(vcm2) at=19.9u
 meas tran noref_outp find v(outp) at=19.9u
 meas tran noref_outm find v(outm) at=19.9u
+* every saved node over the whole run, against the rails
+let high = vecmax(v(outp))
+let low = vecmin(v(outp))
+foreach node outm vbn vbnc vbc vbp vbpc vocm vcm2 xcore.cmc xcore.inap xcore.inam xcore.inbp xcore.inbm xlatch.inp xlatch.inm
+  let high = high gt vecmax(v($node)) ? high : vecmax(v($node))
+  let low = low lt vecmin(v($node)) ? low : vecmin(v($node))
+end
+let noref_high_v = high
+let noref_low_v = low
+print noref_high_v noref_low_v
 .endc
 .end

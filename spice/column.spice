@@ -1,5 +1,6 @@
 * column: core, latch, bias and the phase level shifters
 .include core.spice
+.include sidewall.spice
 .subckt column avdd dvdd vss iref pix ramp vref phi_az phi1 s1 s2 phi2 en q
 xbias iref vbnc vbc vbp vbpc vocm vcm2 avdd vss bias
 
@@ -18,6 +19,10 @@ xlssh sh sh_h sh_hb dvdd avdd vss lshift
 xcore outp outm pix ramp vref phi_az_h phi_az_hb phi1_h phi1_hb s1_h s1_hb s2_h s2_hb sh_h sh_hb
 + iref vbnc vbc vbp vbpc vocm avdd vss core
 xlatch outp outm phi_az phi2 en q qb vcm2 dvdd vss latch
+
+* GAIN RESISTOR SIDEWALL
+xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm vss sidewall l=160
 
 * WIRE LOADS
 * Phase lines run the height of the core; estimated before layout.

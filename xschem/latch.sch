@@ -79,18 +79,18 @@ C {lab_pin.sym} 1520 210 0 0 {name=l45 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1480 240 2 0 {name=l46 sig_type=std_logic lab=phi2_b}
 C {lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 240 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l49 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 530 0 0 {name=l50 sig_type=std_logic lab=outp}
-T {coupling 20 fF: ratio 0.35 with the node cap} 40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=Ccouple_m model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {coupling 11 fF: small load on the preamp output} 40 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=Ccouple_m model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l51 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 300 530 0 0 {name=l52 sig_type=std_logic lab=outm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=Cnode_p model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=Cnode_p model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l53 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 730 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {node cap 25 fF: linear ratio, small preamp load} 40 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=Cnode_m model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+T {node cap 14 fF: keeps the coupling ratio} 40 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=Cnode_m model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l55 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 300 730 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mreset_p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

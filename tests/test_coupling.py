@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).parent
+CASES = HERE / "cases" / "coupling"
+sys.path.insert(0, str(HERE.parent / "layout"))
+import coupling  # noqa: E402
+
+
+def rows(text):
+    return {name: (figure, met, detail) for name, figure, _, met, detail in coupling.report(coupling.capacitances(text))}
+
+
+def run(netlist, pending="pending_empty"):
+    return coupling.main(["coupling.py", str(CASES / netlist), str(CASES / pending)])
+
+
+def test_clean_core_meets_every_budget():
+    found = rows((CASES / "clean.spice").read_text())
+    assert all(met for _, met, _ in found.values())
+    assert found["output_wiring"][0] == pytest.approx(4.6)
+    assert run("clean.spice") == 0
+
+
+def test_reset_plate_beside_signal_plate():
+    # 0.5 fF from the signal plate, which falls 1 V, onto the held reset plate: -0.5 fF V / 219 fF
+    found = rows((CASES / "prst_fault.spice").read_text())
+    assert found["prst_wiring"][:2] == (pytest.approx(0.5), False)
+    assert found["systematic_trip"][0] == pytest.approx(2.283, abs=0.002)
+    assert found["systematic_trip"][2].startswith("-2.283")
+    assert run("prst_fault.spice") == 1
+
+
+def test_listed_misses_do_not_fail():
+    assert run("prst_fault.spice", "pending_waived") == 0
+
+
+def test_phase_line_sign_and_size():
+    base = (CASES / "clean.spice").read_text().replace(".ends", "")
+    terms = coupling.systematic_terms(lambda a, b: 0.1 if (a, b) == ("s2", "inam") else 0.0)
+    assert terms["inam"] == pytest.approx(-0.825)
+    assert terms["inbm"] == 0
+    terms = coupling.systematic_terms(lambda a, b: 0.1 if (a, b) == ("s2", "inbm") else 0.0)
+    assert terms["inbm"] == pytest.approx(0.1 * 3.3 / 214 * 1e3)
+    found = rows(base + "C90 s2 inam 0.1f\n")
+    assert found["phase_partners"][:2] == (pytest.approx(0.1), False)
+    assert found["phase_partners"][2] == "s2 to inam against inbm"
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.25), (0.25, 0.30)])
+def test_worst_gate_coupling_in_both_orders(first, second):
+    base = (CASES / "clean.spice").read_text().replace(".ends", "")
+    found = rows(base + f"C90 ramp inam {first}f\nC91 pix inbm {second}f\n")
+    figure, met, detail = found["gate_wiring"]
+    assert figure == pytest.approx(0.30)
+    assert not met
+    assert detail == ("ramp to inam" if first > second else "pix to inbm")
+
+
+def test_units_and_continuations():
+    assert coupling.farads("2.1f") == pytest.approx(2.1e-15)
+    assert coupling.farads("0.3fF") == pytest.approx(0.3e-15)
+    assert coupling.farads("1e-15") == pytest.approx(1e-15)
+    assert coupling.farads("c=4p") == pytest.approx(4e-12)
+    pairs = coupling.capacitances("C1 a\n+ b 2f\nC2 b a 1f\n")
+    assert pairs[frozenset(("a", "b"))] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("netlist", ["garbled.spice", "no_prst.spice", "absent.spice"])
+def test_bad_input_fails(netlist):
+    assert run(netlist) == 2
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(coupling.NetlistError):
+        coupling.capacitances("M1 d g s b nfet\n")
