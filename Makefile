@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists copies rtl typ test unit signoff clean
+.PHONY: all netlists copies rtl typ test unit signoff coupling clean
 
 all: netlists copies rtl
 
@@ -16,14 +16,20 @@ typ: netlists copies rtl
 	signoff sim signoff/kokcolumncds.toml column --corner tt
 
 # CHECKS
-test: unit signoff
+test: unit signoff coupling
+	@echo "== signoff/pending"; cat signoff/pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists copies rtl
+signoff: netlists copies rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== signoff/pending"; cat signoff/pending
+
+# Wiring onto the core's floating nodes, from its extraction, against the layout budgets. A
+# missed budget fails unless signoff/pending lists it as coupling-BUDGET.
+coupling: layout copies
+	signoff extract signoff/core.toml core
+	python3 layout/coupling.py build/extracted/core.spice
 
 clean:
 	rm -rf build
@@ -121,3 +127,25 @@ column1024: netlists copies rtl build/rtl/column_logic_1024.vvp
 build/rtl/column_logic_1024.vvp: benches/column_logic.sv rtl/seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P column_logic.STEPS=1024 -o $@ -s column_logic benches/column_logic.sv rtl/seq.sv
+
+# LAYOUT
+# The drawn core: Magic's kit generators placed and wired by layout/core.tcl; make pex extracts
+# it, reports the wiring onto the floating nodes and simulates its gain.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout pex png
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+pex: layout netlists copies
+	signoff extract signoff/core.toml core
+	python3 layout/coupling.py build/extracted/core.spice; echo "coupling.py exit $$?"
+	signoff sim signoff/core.toml gain --corner tt,ss_cold,ff_hot
+
+png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	klayout -zz -r layout/png.py

@@ -1,4 +1,7 @@
 * loops: CMFB and auto-zero loop gains by Tian's double injection
+* Both breaks sit inside the drawn core, so this bench wires the core's three cells itself,
+* from their schematics, with estimated wire loads in place of the extraction.
+.include $ROOT/build/spice/core.spice
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 .include $ROOT/spice/sidewall.spice

@@ -7,7 +7,9 @@ Reads what benches/noise.sp wrote in $SIGNOFF_DIR (or the folder given as the on
 prints figures as 'name = number'. Exits non-zero on a missing or garbled file, a NaN term, or a
 negative term other than the channel thermal term of a fully-on nfet_g5v0d10v5 switch. That one,
 a known fault of the kit's model, is replaced by the bound 4kT/Ron across the switch, weighted
-with the transfer that the deck measured from a 1 A current between its drain and source.
+with the transfer that the deck measured from a 1 A current between its drain and source. A
+device is taken to be that switch when its term follows the switch's transfer at every
+frequency, since an extracted netlist renames devices.
 """
 import math
 import os
@@ -23,9 +25,10 @@ PLATEAU_LOW = 100.0
 PLATEAU_HIGH = 1e4
 # the gain may vary this much across the plateau band
 PLATEAU_FLATNESS = 1.02
-# fully on: overdrive above this, drain-source voltage below this share of it
-SWITCH_OVERDRIVE_MIN = 0.1
-SWITCH_VDS_SHARE_MAX = 0.1
+# fully on: conductance above this (1 MOhm)
+SWITCH_GDS_MIN = 1e-6
+# a term follows a transfer when their ratio stays within this share of its median
+FOLLOW_TOLERANCE = 0.01
 SWITCH_MODEL = "nfet_g5v0d10v5"
 CHANNEL_THERMAL = ".id"
 # power of f beyond which a segment is taken as a straight line
@@ -135,7 +138,7 @@ def block_name(instance):
 
 
 def read_op(path):
-    """temp_c and the fully-on switches with gds, overdrive, vds and their transfer file."""
+    """temp_c and the switches with their on-conductance and transfer file."""
     if not os.path.isfile(path):
         raise BenchError(f"missing file {path}")
     temperature = None
@@ -146,10 +149,8 @@ def read_op(path):
             try:
                 if words and words[0] == "temp_c" and len(words) == 2:
                     temperature = float(words[1])
-                elif words and words[0] == "switch" and len(words) == 6:
-                    gds, overdrive, vds = (float(w) for w in words[2:5])
-                    switches[words[1]] = {"gds": gds, "overdrive": overdrive, "vds": vds,
-                                          "transfer": words[5]}
+                elif words and words[0] == "switch" and len(words) == 4:
+                    switches[words[1]] = {"gds": float(words[2]), "transfer": words[3]}
                 elif words:
                     raise ValueError
             except ValueError:
@@ -159,14 +160,7 @@ def read_op(path):
     return temperature, switches
 
 
-def switch_bound(folder, device, switch, temperature, frequency):
-    """4kT/Ron across a fully-on switch, to the output: 4kT gds |Z|^2 in V^2/Hz."""
-    if SWITCH_MODEL not in device:
-        raise BenchError(f"{device}: negative thermal noise, and not a {SWITCH_MODEL}")
-    gds, overdrive, vds = switch["gds"], switch["overdrive"], switch["vds"]
-    if not (gds > 0 and overdrive > SWITCH_OVERDRIVE_MIN and abs(vds) < SWITCH_VDS_SHARE_MAX * overdrive):
-        raise BenchError(f"{device}: negative thermal noise, and not fully on "
-                         f"(gds {gds:g}, overdrive {overdrive:g} V, vds {vds:g} V)")
+def read_transfer(folder, switch, frequency):
     path = os.path.join(folder, os.path.basename(switch["transfer"]))
     names, columns = read_columns(path)
     if len(names) != 2:
@@ -177,6 +171,26 @@ def switch_bound(folder, device, switch, temperature, frequency):
         raise BenchError(f"{path}: frequencies differ from the noise run's")
     if any(not math.isfinite(z) or z < 0 for z in transfer):
         raise BenchError(f"{path}: transfer not a positive number")
+    return transfer
+
+
+def follows(density, transfer):
+    """True when density / transfer is one constant over the band where the transfer matters."""
+    top = max(transfer)
+    ratios = [d / z for d, z in zip(density, transfer) if top > 0 and z > 1e-6 * top]
+    if not ratios:
+        return False
+    middle = sorted(ratios)[len(ratios) // 2]
+    return middle != 0 and all(abs(r - middle) <= FOLLOW_TOLERANCE * abs(middle) for r in ratios)
+
+
+def switch_bound(device, switch, transfer, temperature):
+    """4kT/Ron across a fully-on switch, to the output: 4kT gds |Z|^2 in V^2/Hz."""
+    if SWITCH_MODEL not in device:
+        raise BenchError(f"{device}: negative thermal noise, and not a {SWITCH_MODEL}")
+    gds = switch["gds"]
+    if not (math.isfinite(gds) and gds > SWITCH_GDS_MIN):
+        raise BenchError(f"{device}: negative thermal noise, and not fully on (gds {gds:g} S)")
     four_kt = 4 * BOLTZMANN * (temperature + KELVIN)
     return [four_kt * gds * z for z in transfer]
 
@@ -190,6 +204,7 @@ def analyse(folder):
         raise BenchError(f"{path}: first column is not frequency")
     frequency = columns[0]
     check_grid(path, frequency)
+    transfers = {label: read_transfer(folder, switch, frequency) for label, switch in switches.items()}
     vectors = dict(zip(names, columns))
     if SPECTRUM not in vectors:
         raise BenchError(f"{path}: no {SPECTRUM} (was sqrnoise set?)")
@@ -216,10 +231,12 @@ def analyse(folder):
             raise BenchError(f"{term}: NaN")
         if any(s < -ROUNDING_SHARE * t for s, t in zip(density, scale)):
             device = device_name(total)
-            if term != total + CHANNEL_THERMAL or device not in switches:
+            across = [label for label in switches if follows(density, transfers[label])]
+            if term != total + CHANNEL_THERMAL or not across:
                 raise BenchError(f"{term}: negative noise")
-            density = switch_bound(folder, device, switches[device], temperature, frequency)
-            replaced.append(device)
+            label = across[0]
+            density = switch_bound(device, switches[label], transfers[label], temperature)
+            replaced.append(f"{device} (switch {label})")
         powers[term] = integrate(frequency, [max(s, 0.0) for s in density])
 
     path = os.path.join(folder, "noise_gain.txt")

@@ -49,16 +49,14 @@ ldcbm xcore.inbm outm 1e16
 ldclp xlatch.inp vcm2 1e16
 ldclm xlatch.inm vcm2 1e16
 
-* FULLY-ON SWITCHES
-* The kit can give a fully-on nfet_g5v0d10v5 negative channel thermal noise. Each one on in this
-* phase gets a silent current source across its drain and source: an AC run with 1 A there gives
-* the transfer that the post script weights with 4kT/Ron, Ron = 1/gds from the operating point.
-* The dummies have drain tied to source, so their transfer is zero.
+* FULLY-ON SWITCH
+* The kit can give a fully-on nfet_g5v0d10v5 negative channel thermal noise. S2 is the one
+* switch on in this phase with its channel in the signal path; the auto-zero dummies have
+* drain tied to source. A silent current source across S2 gives, in AC, its transfer to the
+* output and its on-conductance (NMOS and PMOS together, so the bound is high), by which the
+* post script bounds such a term with 4kT/Ron. The extracted core renames its devices, so the
+* post script knows the switch's term by its spectrum, which follows this transfer.
 izs2n pix xcore.xsampler.psig dc 0 ac 0
-izdn0 xcore.inap xcore.inap dc 0 ac 0
-izdn1 xcore.inam xcore.inam dc 0 ac 0
-izdn2 xcore.inbp xcore.inbp dc 0 ac 0
-izdn3 xcore.inbm xcore.inbm dc 0 ac 0
 * temperature probe for kT
 btemp temp_c 0 v=temper
 
@@ -71,26 +69,6 @@ set wr_vecnames
 
 op
 echo "temp_c $&v(temp_c)" > noise_op.txt
-let gds = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let vov = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vds = @m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5[vds]
-echo "switch m.xcore.xsampler.xms2n.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_s2n.txt" >> noise_op.txt
-let gds = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let vov = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vds = @m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5[vds]
-echo "switch m.xcore.xsampler.xmdn0.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn0.txt" >> noise_op.txt
-let gds = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let vov = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vds = @m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[vds]
-echo "switch m.xcore.xsampler.xmdn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn1.txt" >> noise_op.txt
-let gds = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let vov = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vds = @m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5[vds]
-echo "switch m.xcore.xsampler.xmdn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn2.txt" >> noise_op.txt
-let gds = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let vov = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vgs] - @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vds = @m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5[vds]
-echo "switch m.xcore.xsampler.xmdn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds $&vov $&vds noise_z_dn3.txt" >> noise_op.txt
 
 * per-device densities in V^2/Hz (sqrnoise), one summary per point
 noise v($lp,$lm) vramp dec 20 1 1e9 1
@@ -102,31 +80,15 @@ ac dec 20 1 1e9
 let gain = mag(v($lp) - v($lm))
 wrdata noise_gain.txt gain
 
-* switch transfers, V^2 per A^2 of drain-source current
+* switch transfer, V^2 per A^2 of drain-source current, and its on-conductance at 1 Hz
 alter vramp acmag=0
 alter izs2n acmag=1
 ac dec 20 1 1e9
 let z2 = mag(v($lp) - v($lm))^2
 wrdata noise_z_s2n.txt z2
-alter izs2n acmag=0
-alter izdn0 acmag=1
-ac dec 20 1 1e9
-let z2 = mag(v($lp) - v($lm))^2
-wrdata noise_z_dn0.txt z2
-alter izdn0 acmag=0
-alter izdn1 acmag=1
-ac dec 20 1 1e9
-let z2 = mag(v($lp) - v($lm))^2
-wrdata noise_z_dn1.txt z2
-alter izdn1 acmag=0
-alter izdn2 acmag=1
-ac dec 20 1 1e9
-let z2 = mag(v($lp) - v($lm))^2
-wrdata noise_z_dn2.txt z2
-alter izdn2 acmag=0
-alter izdn3 acmag=1
-ac dec 20 1 1e9
-let z2 = mag(v($lp) - v($lm))^2
-wrdata noise_z_dn3.txt z2
+let ron = mag(v(xcore.xsampler.psig) - v(pix))
+meas ac ron_s2 find ron at=1
+let gds_s2 = 1 / ron_s2
+echo "switch s2 $&gds_s2 noise_z_s2n.txt" >> noise_op.txt
 .endc
 .end

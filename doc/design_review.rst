@@ -1,30 +1,119 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit existed. The first review's
-findings (D1 to D10) are folded into the plan and tracked in ``docs/review.md``. The second
-review gave the two cases below. Both held for the plan, and both were shown in simulation
-before the fix.
+The plan was reviewed by reading before any circuit existed (D1 to D10), a second time before
+the first circuit (R1, R2), and once more after the first circuit, before the layout and the
+model (E1 to E5). Every case below names the run that covers it and where it stands. Figures
+are from ``signoff run`` on the configurations in ``signoff/`` unless a row names another
+run; each says whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 12 30 22
 
-   * - Case
+   * - Id
+     - Failing case
      - Severity
-     - Fix
-     - Covered by
-   * - R1. At 50 mV of pixel offset, pair B's active gate sits 22 mV off balance during
-       S1, so the preamp output is driven far from its trip condition when the reset plate
-       is released. The drain swing then returns through the gate-drain capacitance onto a
-       gate whose capacitance has changed. In the core bench without a fix the trip moved
-       by 5.3 mV at 50 mV, and at 100 mV it left the window.
-     - Binding row missed (limit 0.5 mV).
-     - A transmission gate shorts the outputs from the end of phi1 until S2 closes, so the
-       reset plate is released with the outputs at their trip condition. Input cascodes
-       keep the drain swing off the gates. The shift is 0.05 mV at tt.
-     - ``fpn_shift_tt``, ``fpn_shift_mc``, ``fpn100_shift_stretch``
-   * - R2. The trip bench ran at pix 1.2 V, a 0.5 V signal, where the capacitor-ratio
-       error is half of its value at pix 0.7 V.
-     - Binding row could pass while the worst columns miss it.
-     - The trip bench runs at pix 0.7 V (a 1.0 V signal), for the mismatch rows too.
-     - ``trip_sigma``, ``fpn_shift_mc``
+     - Fix, or the reason for none
+     - Covered by, and status
+   * - D1
+     - Released plates change the active gate's divider: the trip falls at 0.56 x CDS.
+     - Binding rows missed
+     - Ramp and ref plates wired to their buses, S2 closed to the end of phi2, only the rst
+       plate released.
+     - ``column`` at ten levels and two offsets, and its ``conversion_gain``. Met.
+   * - D2
+     - The preamp lags the 1 mV / 100 ns staircase (tau 0.53 us).
+     - Binding row missed
+     - Output time constant at most 50 ns in circuit, gain bounded above by the resistor
+       across the outputs.
+     - ``decide`` at every corner, ``gain`` prints ``tau_ns``. See E3 for the extracted tau.
+   * - D3
+     - Code capture one step late; q never cleared between conversions.
+     - Binding rows missed
+     - Count registered at each en edge, q tested as a level, SR cleared in phi_az,
+       overrange gives 1023 and a flag.
+     - ``seq_bench`` (Icarus) and the whole-column back-to-back run in ``doc/column_runs.md``.
+   * - D4
+     - The noise figure is an artefact of the method (integration band, negative switch
+       noise, gmin-biased gates).
+     - Binding row unreliable
+     - Differential output noise over the low-frequency ramp gain; gates biased through
+       bench-only inductors; a negative S2 channel term bounded by 4kT/Ron, found by its
+       spectrum so that it also works on the extracted core.
+     - ``noise`` with the tests of its post script. No term was negative at any corner.
+   * - D5
+     - Trip-sigma budget missed the capacitor-ratio and latch terms.
+     - Binding row at risk
+     - 400 fF units (ratio sigma about 0.06 %), latch gain at the strobe at least 10.
+     - ``trip_sigma`` (30 seeds) and ``make mc`` (200 seeds, ``doc/runs.md``). The model's
+       term breakdown is not built yet.
+   * - D6
+     - Latch inputs leave their window while the preamp is saturated.
+     - Binding rows missed
+     - Coupling ratio and vcm2 chosen for the window; long reset switches.
+     - ``column`` prints the latch inputs' extremes; the out-of-range and 1024-step runs in
+       ``doc/column_runs.md``.
+   * - D7
+     - Each pair works at large signal under pixel offset, so a gm-at-balance model fails.
+     - Model row missed
+     - Pairs with a wide linear range; the model will use large-signal transfers.
+     - ``fpn_shift_mc``; ``model_agreement_mc`` waits for the model.
+   * - D8
+     - No CI time budget.
+     - CI over its limit
+     - Every bench sets ``minutes``; trips found in one transient.
+     - CI wall time in the README.
+   * - D9
+     - Frozen kT/C not budgeted.
+     - Budget missed
+     - Cu of 400 fF; the term goes into the model's noise, outside the .noise row.
+     - Waits for the model.
+   * - D10
+     - The held plate's switch injects a level-dependent charge.
+     - Binding row missed
+     - S1 a small PMOS switch with a half-size dummy, driven so that it opens before the
+       dummy closes.
+     - ``fpn_shift_tt``, ``fpn_shift_mc``.
+   * - R1
+     - The reset sample is taken with the preamp output off balance: 5.3 mV shift at 50 mV.
+     - Binding row missed
+     - Outputs shorted from the end of phi1 until S2 closes; input cascodes.
+     - ``fpn_shift_tt``, ``fpn100_shift_stretch``.
+   * - R2
+     - Trip sigma measured at mid-range, where the ratio error is half its worst.
+     - Binding row could pass falsely
+     - The trip bench runs at pix 0.7 V.
+     - ``trip_sigma``, ``fpn_shift_mc``.
+   * - E1
+     - The held reset plate ``prst`` is a fifth floating node; 0.5 fF from the signal plate
+       moves the trip by -2.3 mV.
+     - Binding rows missed
+     - ``prst`` a protected node; the rst unit only beside static-bottomed units; budgets for
+       every protected node.
+     - ``layout/coupling.py`` on the extracted core (``make pex`` and ``make test``), with
+       its tests; the extracted ``trip`` and ``column`` rows.
+   * - E2
+     - A separate block deck cannot share the trip deck's mismatch draw.
+     - Model row missed
+     - Every model parameter of a sample from runs of one deck with the trip deck's
+       instance list.
+     - Waits for the model.
+   * - E3
+     - The benches' resistor lacks its sidewall capacitance; tau at ss_cold about 73 ns.
+     - Budget missed, binding row at risk
+     - The sidewall term is an explicit estimated load (``spice/sidewall.spice``) in every
+       bench; the preamp was mended for it (``doc/failures.md``).
+     - ``gain`` prints ``tau_ns``; the one run with the kit's libs.tech/ngspice resistor model
+       is in ``doc/failures.md``; ``decide`` at every corner.
+   * - E4
+     - A ring of full dummy units does not fit the strip.
+     - Layout rule broken
+     - A 2 x 4 array with narrow capm dummy strips.
+     - DRC of the drawn core (``signoff run signoff/core.toml``); width and height in the
+       README.
+   * - E5
+     - ngspice's default gmin drifts the held plate by +3 mV over a 1024-step hold.
+     - Run would judge the simulator
+     - Long holds run with gmin = 1e-15.
+     - ``make column1024``, once at each gmin, in ``doc/column_runs.md``.

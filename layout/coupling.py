@@ -15,7 +15,7 @@ NAMES = {
     "inap": ["inap"], "inam": ["inam"], "inbp": ["inbp"], "inbm": ["inbm"],
     "prst": ["xsampler_prst", "xsampler.prst", "prst"],
     "psig": ["xsampler_psig", "xsampler.psig", "psig"],
-    "pix": ["pix"], "ramp": ["ramp"], "outp": ["outp"], "outm": ["outm"],
+    "pix": ["pix"], "ramp": ["ramp"], "outp": ["outp"], "outm": ["outm"], "vref": ["vref"],
 }
 PHASES = ["phi_az", "phi1", "s1", "s2", "sh"]
 for phase in PHASES:
@@ -26,6 +26,13 @@ GATES = ["inap", "inam", "inbp", "inbm"]
 MOVING = ["pix", "psig", "ramp", "outp", "outm"] + LINES
 PARTNERS = [("inam", "inbm"), ("inap", "inbp")]
 
+# OWN UNITS
+# Magic extracts each MIM unit's plate fringe as a parasitic between its two plates, on top of
+# the device, and cannot tell it from wiring between the same two nets. Those pairs carry the
+# signal by design, so they are left out of the wiring budgets; the signal and ramp units'
+# fringes must match, since their ratio is the conversion gain.
+OWN_UNITS = [("inam", "psig"), ("inam", "ramp"), ("inbm", "prst"), ("inbm", "vref"), ("inap", "vref"), ("inbp", "vref")]
+
 # BUDGETS (fF, mV)
 GATE_MAX = 0.2
 PARTNER_DIFF = 0.1
@@ -34,6 +41,12 @@ PRST_MAX = 0.1
 COMPLEMENT_DIFF = 0.02
 OUTPUT_MAX = 10.0
 SYSTEMATIC_MAX = 1.0
+# 0.4 fF is 0.1 % of a unit (1 mV of conversion gain at a 1 V signal) and the 0.2 fF budget
+# twice over. Gate to gate inside a pair scales that pair's differential divider; a pair-A
+# against pair-B difference of dC leaves 2 dC / 838 fF of the pixel offset uncancelled, so
+# 0.8 fF is 0.1 mV at 50 mV.
+UNIT_FRINGE_DIFF = 0.2
+GATE_PAIRS_DIFF = 0.8
 
 # TRIP SENSITIVITY
 # Charge dQ on a node moves the ramp-referred trip by SIGN * dQ / SENSITIVITY. A gate with
@@ -126,6 +139,11 @@ def report(pairs):
     net = resolve(pairs)
 
     def between(first, second):
+        if (first, second) in OWN_UNITS or (second, first) in OWN_UNITS:
+            return 0.0
+        return pairs.get(frozenset((net[first], net[second])), 0.0)
+
+    def fringe(first, second):
         return pairs.get(frozenset((net[first], net[second])), 0.0)
 
     rows = []
@@ -142,6 +160,12 @@ def report(pairs):
     worst("prst_wiring", [(between(a, "prst"), f"{a} to prst") for a in PRST_MOVING], PRST_MAX)
     worst("complements", [(abs(between(p, v) - between(p + "_b", v)), f"{p} against {p}_b onto {v}")
                           for p in PHASES for v in ("inbm", "prst")], COMPLEMENT_DIFF)
+    signal, ramp = fringe("inam", "psig"), fringe("inam", "ramp")
+    rows.append(("unit_fringe", abs(signal - ramp), UNIT_FRINGE_DIFF, abs(signal - ramp) <= UNIT_FRINGE_DIFF,
+                 f"signal unit {signal:.3f}, ramp unit {ramp:.3f}"))
+    pair_a, pair_b = fringe("inap", "inam"), fringe("inbp", "inbm")
+    rows.append(("gate_pairs", abs(pair_a - pair_b), GATE_PAIRS_DIFF, abs(pair_a - pair_b) <= GATE_PAIRS_DIFF,
+                 f"inap to inam {pair_a:.3f}, inbp to inbm {pair_b:.3f}"))
     outputs = []
     for output in ("outp", "outm"):
         total = sum(value for key, value in pairs.items() if net[output] in key)

@@ -52,11 +52,11 @@ def test_phase_line_sign_and_size():
 @pytest.mark.parametrize("first, second", [(0.30, 0.25), (0.25, 0.30)])
 def test_worst_gate_coupling_in_both_orders(first, second):
     base = (CASES / "clean.spice").read_text().replace(".ends", "")
-    found = rows(base + f"C90 ramp inam {first}f\nC91 pix inbm {second}f\n")
+    found = rows(base + f"C90 pix inam {first}f\nC91 outp inbm {second}f\n")
     figure, met, detail = found["gate_wiring"]
     assert figure == pytest.approx(0.30)
     assert not met
-    assert detail == ("ramp to inam" if first > second else "pix to inbm")
+    assert detail == ("pix to inam" if first > second else "outp to inbm")
 
 
 def test_units_and_continuations():
@@ -76,3 +76,21 @@ def test_bad_input_fails(netlist):
 def test_netlist_without_capacitors_fails():
     with pytest.raises(coupling.NetlistError):
         coupling.capacitances("M1 d g s b nfet\n")
+
+
+def test_own_units_are_not_wiring():
+    # the clean core's 18.3 fF between the signal plate and gate A- is that unit's own fringe
+    found = rows((CASES / "clean.spice").read_text())
+    assert found["gate_wiring"][0] < 0.2
+    assert found["unit_fringe"][:2] == (pytest.approx(0.1), True)
+    base = (CASES / "clean.spice").read_text().replace(".ends", "")
+    assert rows(base + "C90 inam ramp 0.4f\n")["unit_fringe"][:2] == (pytest.approx(0.3), False)
+
+
+@pytest.mark.parametrize("pair_a, pair_b", [(14.2, 10.5), (10.5, 14.2)])
+def test_gate_pairs_differ_either_way(pair_a, pair_b):
+    text = (CASES / "clean.spice").read_text()
+    text = text.replace("C24 inap inam 10.1f", f"C24 inap inam {pair_a}f").replace("C25 inbp inbm 10.3f", f"C25 inbp inbm {pair_b}f")
+    figure, met, _ = rows(text)["gate_pairs"]
+    assert figure == pytest.approx(3.7)
+    assert not met

@@ -10,6 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "noise.py")
 CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 
 def load(name, path):
@@ -173,10 +174,20 @@ def test_negative_flicker_term_of_a_switch_fails(tmp_path):
 def test_negative_term_of_a_switch_not_fully_on_fails(tmp_path):
     folder = copy("noise_switch", tmp_path)
     op = folder / "noise_op.txt"
-    op.write_text(op.read_text().replace(" 1.0169 ", " 0.05 "))
+    op.write_text(op.read_text().replace(f" {case.SWITCH_GDS:g} ", " 1e-09 "))
     done, _ = run(folder)
     assert done.returncode != 0
     assert "not fully on" in done.stderr
+
+
+def test_negative_term_that_does_not_follow_the_switch_fails(tmp_path):
+    # a pole at 1 MHz in place of the switch transfer's 100 kHz: some other device's term
+    folder = copy("noise_switch", tmp_path)
+    edit_term(folder / "noise_density.txt", case.SWITCH + ".id",
+              lambda f, v: case.SWITCH_NEGATIVE / (1 + (f / 1e6) ** 2))
+    done, _ = run(folder)
+    assert done.returncode != 0
+    assert ".id: negative noise" in done.stderr
 
 
 def test_nan_term_fails(tmp_path):

@@ -99,7 +99,7 @@ def main():
                   {"z2": one_pole(SWITCH_RESISTANCE ** 2, SWITCH_CORNER)})
     with open(os.path.join(folder, "noise_op.txt"), "w") as handle:
         handle.write(f"temp_c {SWITCH_TEMP:g}\n")
-        handle.write(f"switch {SWITCH[len('onoise.'):]} {SWITCH_GDS:g} 1.0169 -6.87648E-09 noise_z_s2n.txt\n")
+        handle.write(f"switch s2 {SWITCH_GDS:g} noise_z_s2n.txt\n")
 
 
 if __name__ == "__main__":

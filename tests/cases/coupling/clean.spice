@@ -22,4 +22,9 @@ C17 s2_b vss 1f
 C18 sh vss 1f
 C19 sh_b vss 1f
 C20 outp outm 0.5f
+C21 vref vss 3f
+C22 inam xsampler_psig 18.3f
+C23 inam ramp 18.2f
+C24 inap inam 10.1f
+C25 inbp inbm 10.3f
 .ends

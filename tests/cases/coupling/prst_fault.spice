@@ -18,3 +18,4 @@ C15 s2 vss 1f
 C16 s2_b vss 1f
 C17 sh vss 1f
 C18 sh_b vss 1f
+C19 vref vss 1f

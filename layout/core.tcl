@@ -1,0 +1,704 @@
+drc off
+snap internal
+cellname create core
+load core
+
+# HELPERS
+# Coordinates in um. Devices come from the kit's generators; each is placed by its centre.
+proc f {v} {format %.3f $v}
+proc r {layer x1 y1 x2 y2} {
+    box [f [expr {min($x1,$x2)}]]um [f [expr {min($y1,$y2)}]]um [f [expr {max($x1,$x2)}]]um [f [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+# wire of width wd from (x1,y1) to (x2,y2), horizontal leg first
+proc w {layer wd x1 y1 x2 y2} {
+    set h [expr {$wd / 2.0}]
+    if {$y1 != $y2 && $x1 != $x2} {
+        r $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+        r $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    } else {
+        r $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+    }
+}
+proc via {n x y} {
+    set s [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $n]
+    box [f [expr {$x - $s/2}]]um [f [expr {$y - $s/2}]]um [f [expr {$x + $s/2}]]um [f [expr {$y + $s/2}]]um
+    sky130::via${n}_draw
+}
+# via stack from metal a up to metal b
+proc vs {a b x y} {
+    for {set i $a} {$i < $b} {incr i} {via $i $x $y}
+    for {set i [expr {$a + 1}]} {$i < $b} {incr i} {
+        if {$i >= 3} {r m$i [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+    }
+}
+# li to met1 contact
+proc lc {x y} {
+    box [f [expr {$x - 0.085}]]um [f [expr {$y - 0.085}]]um [f [expr {$x + 0.085}]]um [f [expr {$y + 0.085}]]um
+    sky130::mcon_draw
+}
+
+# DEVICES
+# dev NAME TYPE PARAMS X Y ?ORIENT? ?ANCHOR?: ANCHOR c, b (bottom centre), t (top centre)
+proc dsize {type pars {o 0}} {
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$pars]
+    if {$o == 0} {getcell $g child 0 0 parent 0 0} else {getcell $g $o child 0 0 parent 0 0}
+    lassign [box values] x1 y1 x2 y2
+    delete
+    list $g [expr {($x2 - $x1) * 0.0025}] [expr {($y2 - $y1) * 0.0025}]
+}
+proc dev {name type pars x y {o 0} {anchor c}} {
+    global G
+    lassign [dsize $type $pars $o] g hw hh
+    set cy [expr {$y + [dict get [dict create c 0 b $hh t [expr {-$hh}]] $anchor]}]
+    if {$o == 0} {
+        getcell $g child 0 0 parent [f $x]um [f $cy]um
+    } else {
+        getcell $g $o child 0 0 parent [f $x]um [f $cy]um
+    }
+    identify $name
+    set G($name) [dict create type $type pos [list $x $cy $o] hw $hw hh $hh {*}$pars]
+}
+proc par {name k {d 0}} {
+    global G
+    if {[dict exists $G($name) $k]} {return [dict get $G($name) $k]}
+    return $d
+}
+# child point to parent point
+proc tp {name x y} {
+    global G
+    lassign [dict get $G($name) pos] cx cy o
+    switch $o {
+        0   {list [expr {$cx + $x}] [expr {$cy + $y}]}
+        90  {list [expr {$cx + $y}] [expr {$cy - $x}]}
+        180 {list [expr {$cx - $x}] [expr {$cy - $y}]}
+        270 {list [expr {$cx - $y}] [expr {$cy + $x}]}
+    }
+}
+# MOS: source/drain strip k (0..nf) at y offset t (um from the centre); gate pad of finger j, top (1) or bottom (-1)
+proc sd {name k {t 0}} {
+    set l [par $name l]; set nf [par $name nf 1]
+    tp $name [expr {($k - $nf / 2.0) * ($l + 0.29)}] $t
+}
+proc gp {name j {s 1}} {
+    set l [par $name l]; set nf [par $name nf 1]; set wd [par $name w]
+    set off [expr {[string match pfet* [par $name type]] ? 0.32 : 0.275}]
+    tp $name [expr {($j - ($nf - 1) / 2.0) * ($l + 0.29)}] [expr {$s * ($wd / 2.0 + $off)}]
+}
+# guard ring centre line, side b t l r, at fraction t along it
+proc ring {name side {t 0}} {
+    set l [par $name l]; set nf [par $name nf 1]; set wd [par $name w]
+    set rx [expr {($nf * ($l + 0.29) + 0.29) / 2.0 + 0.525}]
+    set ry [expr {$wd / 2.0 + ([string match pfet* [par $name type]] ? 1.01 : 0.965)}]
+    switch $side {
+        b {tp $name [expr {$t * $rx}] [expr {-$ry}]}
+        t {tp $name [expr {$t * $rx}] $ry}
+        l {tp $name [expr {-$rx}] [expr {$t * $ry}]}
+        r {tp $name $rx [expr {$t * $ry}]}
+    }
+}
+# edges of a device's box
+proc bx {name side} {
+    global G
+    lassign [dict get $G($name) pos] cx cy o
+    set hw [dict get $G($name) hw]; set hh [dict get $G($name) hh]
+    dict get [dict create l [expr {$cx - $hw}] r [expr {$cx + $hw}] b [expr {$cy - $hh}] t [expr {$cy + $hh}]] $side
+}
+# a row of devices abutted left to right from x, bottom-aligned (b) or top-aligned (t) at y
+proc row {x y anchor specs} {
+    foreach {name type pars} $specs {
+        lassign [dsize $type $pars] g hw hh
+        dev $name $type $pars [expr {$x + $hw}] $y 0 $anchor
+        set x [expr {$x + 2 * $hw}]
+    }
+    return $x
+}
+# a row centred on cx
+proc rowc {cx y anchor specs} {
+    set wd 0
+    foreach {name type pars} $specs {set wd [expr {$wd + 2 * [lindex [dsize $type $pars] 1]}]}
+    row [expr {$cx - $wd / 2.0}] $y $anchor $specs
+}
+# nwell over the boxes of a set of devices
+proc well {names {m 0}} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach n $names {
+        set x1 [expr {min($x1, [bx $n l])}]; set x2 [expr {max($x2, [bx $n r])}]
+        set y1 [expr {min($y1, [bx $n b])}]; set y2 [expr {max($y2, [bx $n t])}]
+    }
+    r nwell [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+}
+proc top {names} {set y -1e9; foreach n $names {set y [expr {max($y, [bx $n t])}]}; return $y}
+
+# FLOORPLAN
+# Bottom, full width: tails, PMOS loads and cascodes, output row. Above, the gain resistor on the
+# left and the right column: tail cascodes, auto-zero switches, input pairs, reset-plate
+# switches, the MIM array (its left dummies over the resistor), signal-plate switches.
+set XC 22.5
+
+# TAILS
+# XMTA and XMTB as A B B A on shared vss strips: ta vss tb vss ta
+dev XT nfet_g5v0d10v5 {w 10 l 8 nf 4} $XC 0.5 0 b
+
+# PMOS
+set YP [expr {[bx XT t] + 2.0 + 6.97}]
+rowc $XC $YP t {XCP pfet_g5v0d10v5 {w 2 l 4} XLOAD pfet_g5v0d10v5 {w 4 l 4 nf 4} XCM pfet_g5v0d10v5 {w 2 l 4}}
+rowc $XC $YP b {XMX pfet_g5v0d10v5 {w 1 l 4} XMLPC pfet_g5v0d10v5 {w 4 l 1 nf 2} XMSHP pfet_g5v0d10v5 {w 2 l 0.5}
+    XMLMC pfet_g5v0d10v5 {w 4 l 1 nf 2} XMY pfet_g5v0d10v5 {w 1 l 4}}
+set PM {XCP XLOAD XCM XMX XMLPC XMSHP XMLMC XMY}
+well $PM
+
+# OUTPUT ROW
+set YN1 [expr {[top $PM] + 2.0}]
+set XN1 24.05
+rowc $XN1 $YN1 b {XMD2 nfet_g5v0d10v5 {w 0.42 l 2} XMD1 nfet_g5v0d10v5 {w 0.42 l 2} XMCAP nfet_g5v0d10v5 {w 4 l 0.5 nf 2}
+    XMSHN nfet_g5v0d10v5 {w 1 l 0.5} XMCAM nfet_g5v0d10v5 {w 4 l 0.5 nf 2} XMD3 nfet_g5v0d10v5 {w 0.42 l 2} XMD4 nfet_g5v0d10v5 {w 0.42 l 2}}
+set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
+
+# GAIN RESISTOR
+# nine 160 um segments side by side
+set YR [expr {[top $PM] + 2.0}]
+dev XR res_high_po_0p35 {l 160 nx 9} 4.625 $YR 0 b
+
+# TAIL CASCODES AND CMFB TAILS
+# each CMFB tail stands over the source node of its input pair
+set XL 10.5
+set YN2 [expr {[top $N1] + 3.0}]
+set XS1 [expr {([lindex [sd XMD2 1] 0] + [lindex [sd XMD1 0] 0]) / 2.0}]
+set XS2 [expr {([lindex [sd XMD3 1] 0] + [lindex [sd XMD4 0] 0]) / 2.0}]
+dev XMT1 nfet_g5v0d10v5 {w 2 l 8} $XS1 $YN2 90 b
+set x [row [bx XMT1 r] $YN2 b {XMTAC nfet_g5v0d10v5 {w 6 l 2 nf 2} XMTBC nfet_g5v0d10v5 {w 6 l 2 nf 2}}]
+dev XMT2 nfet_g5v0d10v5 {w 2 l 8} [expr {$x + [dict get $G(XMT1) hw]}] $YN2 90 b
+set N2 {XMTAC XMTBC XMT1 XMT2}
+
+# AUTO-ZERO SWITCHES
+# per gate: switch then dummy; gates in the order inap inam inbp inbm
+set YAZN [expr {[top $N2] + 3.0}]
+set specs {}
+foreach g {inap inam inbp inbm} {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5}}
+row $XL $YAZN b $specs
+set YAZP [expr {[top {XAZN_inap}] + 2.0}]
+set specs {}
+foreach g {inap inam inbp inbm} {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5}}
+row $XL $YAZP b $specs
+set AZP {XAZP_inap XDP_inap XAZP_inam XDP_inam XAZP_inbp XDP_inbp XAZP_inbm XDP_inbm}
+well $AZP
+
+# INPUT PAIRS
+# one row per pair, fingers dummy A B B A A B B A A B B A dummy on shared strips
+set YPB [expr {[top $AZP] + 2.0}]
+row $XL $YPB b {XPB nfet_g5v0d10v5 {w 6 l 1 nf 14}}
+set YPA [expr {[top XPB] + 3.0}]
+row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
+
+# RESET-PLATE SWITCHES
+set YS1 [expr {[top XPA] + 3.0}]
+set x [row $XL $YS1 b {XM1RN nfet_g5v0d10v5 {w 1 l 0.5}}]
+row [expr {$x + 2.0}] $YS1 b {XM1RP pfet_g5v0d10v5 {w 2 l 0.5} XMS1DP pfet_g5v0d10v5 {w 0.84 l 0.5} XMS1P pfet_g5v0d10v5 {w 1.68 l 0.5}}
+well {XM1RP XMS1P XMS1DP}
+puts "ROWS: N1 $YN1 N2 $YN2 AZN $YAZN AZP $YAZP PB $YPB PA $YPA S1 $YS1 top [top {XM1RP XM1RN}]"
+
+# MIM ARRAY
+# rows bottom up: B- (rst, ref), B+, A+, A- (sig, ramp). Rows 1 and 3 turn their bottom-plate tab
+# down, rows 2 and 4 up, so the ref tabs of rows 2 and 3 share one gap and the rst, sig and
+# ramp tabs face out of the array.
+set CX0 16.4
+set CX1 32.0
+set RY1 [expr {[top {XM1RP XM1RN}] + 9.0 + 8.66}]
+set RY [list 0 $RY1 [expr {$RY1 + 15.6}] [expr {$RY1 + 32.4}] [expr {$RY1 + 48.0}]]
+proc unit {name cx cy o {pars {w 14 l 14}}} {
+    dev $name cap_mim_m3_1 $pars $cx [expr {$o == 90 ? $cy - 0.73 : $cy + 0.73}] $o
+}
+foreach {i o left right} {1 90 XCB3 XCB4 2 270 XCB1 XCB2 3 90 XCA1 XCA2 4 270 XCA3 XCA4} {
+    unit $left $CX0 [lindex $RY $i] $o
+    unit $right $CX1 [lindex $RY $i] $o
+}
+
+# EDGE DUMMIES
+# 2 um capm strips beside each row, top plate tied to the bottom plate
+proc dummy {name cx cy o} {
+    unit $name $cx $cy $o {w 14 l 2}
+    lassign [tp $name 6.0 -0.5] x1 y1
+    lassign [tp $name 7.5 0.5] x2 y2
+    r m4 $x1 $y1 $x2 $y2
+}
+foreach {i o} {1 90 2 270 3 90 4 270} {
+    dummy XDL$i [expr {$CX0 - 9.6}] [lindex $RY $i] $o
+    dummy XDR$i [expr {$CX1 + 9.6}] [lindex $RY $i] $o
+}
+
+# SIGNAL-PLATE SWITCHES
+set YS2 [expr {[lindex $RY 4] + 8.66 + 3.0}]
+set x [row $XL $YS2 b {XM1SN nfet_g5v0d10v5 {w 1 l 0.5} XMS2N nfet_g5v0d10v5 {w 1 l 0.5}}]
+row [expr {$x + 2.0}] $YS2 b {XM1SP pfet_g5v0d10v5 {w 2 l 0.5} XMS2P pfet_g5v0d10v5 {w 2 l 0.5}}
+well {XM1SP XMS2P}
+puts "ARRAY: RY $RY S2 $YS2 top [top {XM1SP}] R [bx XR t]"
+
+# WIRING HELPERS
+# m2 runs vertical, m3 horizontal, unless a comment says otherwise
+proc v2 {x y1 y2} {w m2 0.3 $x $y1 $x $y2}
+proc h3 {y x1 x2} {w m3 0.4 $x1 $y $x2 $y}
+proc h1 {y x1 x2} {w m1 0.23 $x1 $y $x2 $y}
+proc x {p} {lindex $p 0}
+proc y {p} {lindex $p 1}
+# strip or pad point (x,y) up to m3 at the same point
+proc up3 {x y} {vs 1 3 $x $y}
+# point on m1 up to m2, m2 to height yl, there up to m3
+proc drop {x y yl} {via 1 $x $y; v2 $x $y $yl; via 2 $x $yl}
+proc lab {name layer x y} {
+    if {$layer eq "m1"} {r m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]}
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name FreeSans 0.1 0 0 0 c $layer
+}
+
+# LEFT TRUNKS
+# over the resistor, m2: r5 0.6, ta 3.2, tb 4.0, vbn 4.8, na 5.6, nb 6.4, dp 7.2, dm 8.0
+set T [dict create r5 0.6 ta 3.2 tb 4.0 vbn 4.8 na 5.6 nb 6.4 dp 7.2 dm 8.0]
+proc tx {n} {global T; dict get $T $n}
+
+# TAILS
+lassign [gp XT 0 1] gx0 gy
+h1 $gy [tx vbn] [x [gp XT 3 1]]
+via 1 [tx vbn] $gy
+lab vbn m1 [x [gp XT 1 1]] $gy
+set yc [y [sd XT 0]]
+foreach k {0 4} {up3 [x [sd XT $k]] [expr {$yc + 3}]}
+h3 [expr {$yc + 3}] [tx ta] [x [sd XT 4]]
+up3 [x [sd XT 2]] $yc
+h3 $yc [tx tb] [x [sd XT 2]]
+foreach k {1 3} {up3 [x [sd XT $k]] [expr {$yc - 3}]}
+lassign [ring XT l] rx
+lc $rx [expr {$yc - 3}]
+up3 $rx [expr {$yc - 3}]
+h3 [expr {$yc - 3}] 1.0 [x [sd XT 3]]
+lab vss m3 1.2 [expr {$yc - 3}]
+via 2 [tx ta] [expr {$yc + 3}]
+via 2 [tx tb] $yc
+
+# PMOS LOADS
+# buses: avdd 17.2, pm 18.9, pp 20.2; cascode strips reached by m2 from below
+set YAV [expr {[y [sd XLOAD 0]] - 1.365}]
+set YPM [expr {[y [sd XCP 0]] - 0.665}]
+set YPP [expr {[y [sd XCP 0]] + 0.635}]
+h1 [y [gp XLOAD 0 1]] [x [gp XLOAD 0 1]] [x [gp XLOAD 3 1]]
+lab vbp m1 [x [gp XLOAD 1 1]] [y [gp XLOAD 0 1]]
+foreach k {1 3} {up3 [x [sd XLOAD $k]] $YAV}
+foreach s {l r} {lassign [ring XLOAD $s] rx; lc $rx $YAV; up3 $rx $YAV}
+h3 $YAV 1.0 42.5
+lab avdd m3 1.2 $YAV
+via 2 42.5 $YAV
+foreach {n k} {XCP 0 XMX 0} {
+    lassign [sd $n $k] sx sy; lassign [ring $n l] rx
+    h1 $sy $rx $sx; lc $rx $sy
+}
+foreach {n k} {XCM 1 XMY 1} {
+    lassign [sd $n $k] sx sy; lassign [ring $n r] rx
+    h1 $sy $sx $rx; lc $rx $sy
+}
+foreach p [list [sd XLOAD 0] [sd XLOAD 4] [sd XCP 1]] {up3 [x $p] $YPP}
+h3 $YPP [x [sd XCP 1]] [x [sd XLOAD 4]]
+foreach p [list [sd XLOAD 2] [sd XCM 0]] {up3 [x $p] $YPM}
+h3 $YPM [x [sd XLOAD 2]] [x [sd XCM 0]]
+set YC [expr {[y [sd XMLPC 0]] - 1.5}]
+foreach k {0 2} {
+    set sx [x [sd XMLPC $k]]; via 1 $sx $YC; v2 $sx $YC $YPP; via 2 $sx $YPP
+    set sx [x [sd XMLMC $k]]; via 1 $sx $YC; v2 $sx $YC $YPM; via 2 $sx $YPM
+}
+h1 [y [gp XMLPC 0 1]] [x [gp XMLPC 0 1]] [x [gp XMLMC 1 1]]
+lab vbpc m1 [x [gp XMLPC 1 1]] [y [gp XMLPC 0 1]]
+lab sh_b m1 [x [gp XMSHP 0 -1]] [y [gp XMSHP 0 -1]]
+lab sh m1 [x [gp XMSHN 0 -1]] [y [gp XMSHN 0 -1]]
+
+# CMFB
+# diode loads: gate pad joined to its strip
+foreach {n k} {XMX 1 XMY 0} {
+    lassign [sd $n $k] sx sy; lassign [gp $n 0 1] px py
+    r m1 [expr {$sx - 0.115}] [expr {$sy + 0.3}] [expr {$sx + 0.115}] [expr {$py + 0.115}]
+    r m1 [expr {min($sx, $px)}] [expr {$py - 0.115}] [expr {max($sx, $px)}] [expr {$py + 0.115}]
+}
+# source nodes of the two input pairs, each to its tail above
+set YD [y [sd XMD1 0]]
+h1 $YD [x [sd XMD2 1]] [x [sd XMD1 0]]
+h1 $YD [x [sd XMD3 1]] [x [sd XMD4 0]]
+foreach n {XMT1 XMT2} {
+    lassign [sd $n 0] sx sy
+    via 1 $sx $YD; v2 $sx $YD $sy; via 1 $sx $sy
+    lassign [sd $n 1] sx sy
+    set ry [expr {[bx $n b] + 0.325}]
+    w m1 0.23 $sx $sy $sx $ry; lc $sx $ry
+}
+# sx 29.6 and cmc 30.5 on m3 between the PMOS rows and the output row
+set YSX [expr {[top $PM] + 0.6}]
+set YCM [expr {[top $PM] + 1.5}]
+drop [x [sd XMD1 1]] $YD $YSX
+drop [x [sd XMD3 0]] $YD $YSX
+drop [expr {[x [gp XMX 0 1]] + 0.7}] [y [gp XMX 0 1]] $YSX
+h3 $YSX [expr {[x [gp XMX 0 1]] + 0.7}] [x [sd XMD3 0]]
+drop [x [sd XMD2 0]] $YD $YCM
+drop [x [sd XMD4 1]] $YD $YCM
+drop [expr {[x [gp XMY 0 1]] + 0.8}] [y [gp XMY 0 1]] $YCM
+drop [x [gp XCP 0 1]] [y [gp XCP 0 1]] $YCM
+drop [x [gp XCM 0 1]] [y [gp XCM 0 1]] $YCM
+h3 $YCM [x [gp XCP 0 1]] [x [sd XMD4 1]]
+# vocm on m3 above the output row
+set YVO [expr {[top $N1] + 0.6}]
+foreach n {XMD2 XMD4} {lassign [gp $n 0 1] px py; drop $px $py $YVO}
+h3 $YVO [x [gp XMD2 0 1]] [x [gp XMD4 0 1]]
+lab vocm m3 [x [gp XMD2 0 1]] $YVO
+
+# GAIN RESISTOR
+# segment k at x 4.625 + (k - 4) 0.83. outp at the foot of 8: up 8, down 6, up 5, down 4, up 3 to
+# r5, whose long wire comes down to the foot of 0 (r5 sits near the common mode, so that wire
+# hardly loads the outputs); up 0, down 1, up 2, down 7 to outm. Both ends face the centre.
+proc rx {k} {expr {4.625 + ($k - 4) * 0.83}}
+set RC [lindex [dict get $G(XR) pos] 1]
+set RB [expr {$RC - 81.0}]
+set RT [expr {$RC + 81.0}]
+# inner nodes named as in the schematic, for the benches' sidewall load
+foreach {a b yy nd} [list 6 5 $RB r2 5 4 $RT r3 4 3 $RB r4 0 1 $RT r6 1 2 $RB r7] {
+    r m1 [expr {[rx $b] - 0.125}] [expr {$yy - 0.125}] [expr {[rx $a] + 0.125}] [expr {$yy + 0.125}]
+    lab xpreamp_$nd m1 [expr {([rx $a] + [rx $b]) / 2.0}] $yy
+}
+# links over other heads on m2
+foreach {a b yy nd} [list 6 8 [expr {$RT + 0.5}] r1 2 7 [expr {$RT - 0.5}] r8] {
+    via 1 [rx $a] $yy; via 1 [rx $b] $yy
+    w m2 0.3 [rx $a] $yy [rx $b] $yy
+    lab xpreamp_$nd m2 [expr {([rx $a] + [rx $b]) / 2.0}] $yy
+}
+set YR8 [expr {$RB - 0.6}]
+via 1 [rx 3] $RT
+w m2 0.3 [rx 3] $RT [tx r5] $RT
+v2 [tx r5] $YR8 $RT
+lab xpreamp_r5 m2 [tx r5] [expr {$RB + 20.0}]
+w m2 0.3 [tx r5] $YR8 [rx 0] $YR8
+via 1 [rx 0] $YR8
+
+# OUTPUTS
+# Each output is one narrow line from its PMOS cascode up to its auto-zero switches, with short
+# legs to the devices on it: outp m2 at XP, outm m2 at XM then XMA. The resistor's outp end
+# joins XP on m3; its outm end climbs on m4 beside the trunks to the left end of YLM.
+proc wo {layer x1 y1 x2 y2} {w $layer [dict get {m2 0.14 m3 0.3 m4 0.3} $layer] $x1 $y1 $x2 $y2}
+set YLP [expr {[top {XAZN_inap}] + 0.45}]
+set YLM [expr {[top {XAZN_inap}] + 1.55}]
+set YO [expr {[y [sd XMLPC 1]] + 1.0}]
+set YS [y [sd XMSHP 0]]
+set YHP [expr {$RB + 0.4}]
+set YHM [expr {$RB - 0.6}]
+set YJM [expr {[top $N1] + 1.7}]
+set XP [x [sd XMSHP 0]]
+set XM [x [sd XMCAM 1]]
+set XMA [expr {[x [sd XAZN_inbm 0]] - 0.575}]
+set XRM 8.6
+set XPA [x [sd XAZN_inbp 0]]
+# outp
+via 1 $XP $YS
+wo m2 $XP $YS $XP $YLP
+via 2 $XP $YLP
+via 1 [x [sd XMLPC 1]] $YO
+wo m2 $XP $YO [x [sd XMLPC 1]] $YO
+lassign [sd XMCAP 1] sx sy
+via 1 $sx $sy; wo m2 $XP $sy $sx $sy
+lassign [sd XMSHN 0] sx sy
+via 1 $sx $sy; wo m2 $XP $sy $sx $sy
+lassign [gp XMD1 0 1] px py
+via 1 $px $py; wo m2 $px $py $XP $py
+r m2 [expr {$XP - 0.2}] [expr {[y [sd XMSHN 0]] - 0.07}] [expr {$XP + 0.3}] [expr {$YHP + 0.2}]
+up3 [rx 8] $YHP
+wo m3 [rx 8] $YHP $XP $YHP
+via 2 $XP $YHP
+lab outp m2 $XP [expr {$YJM + 2.0}]
+# outm
+via 1 [x [sd XMSHP 1]] $YS
+wo m2 [x [sd XMSHP 1]] $YS $XM $YS
+wo m2 $XM $YS $XM $YJM
+wo m2 $XM $YJM $XMA $YJM
+wo m2 $XMA $YJM $XMA $YLM
+via 2 $XMA $YLM
+w m3 0.42 $XMA $YLM [x [sd XAZN_inbm 0]] $YLM
+via 1 [x [sd XMLMC 1]] $YO
+wo m2 $XM $YO [x [sd XMLMC 1]] $YO
+lassign [sd XMCAM 1] sx sy
+via 1 $sx $sy
+lassign [sd XMSHN 1] sx sy
+via 1 $sx $sy; wo m2 $XM $sy $sx $sy
+lassign [gp XMD3 0 1] px py
+via 1 $px $py; wo m2 $XM $py $px $py
+vs 1 4 [rx 7] $YHM
+wo m4 [rx 7] $YHM $XRM $YHM
+wo m4 $XRM $YHM $XRM $YLM
+wo m4 $XRM $YLM [x [sd XAZN_inap 0]] $YLM
+via 3 [x [sd XAZN_inap 0]] $YLM
+lab outm m2 $XM [expr {$YJM - 2.0}]
+
+# PAIR DRAINS TO THE NMOS CASCODES
+set YDP [expr {[y [sd XMCAP 0]] + 0.7}]
+set YDM [expr {[y [sd XMCAP 0]] + 1.5}]
+foreach k {0 2} {up3 [x [sd XMCAP $k]] $YDP; up3 [x [sd XMCAM $k]] $YDM}
+h3 $YDP [tx dp] [x [sd XMCAP 2]]
+h3 $YDM [tx dm] [x [sd XMCAM 2]]
+via 2 [tx dp] $YDP
+via 2 [tx dm] $YDM
+
+# TAIL CASCODES
+# ta 43.39, tb 42.39, vbn 44.6, na 46.1, nb 47.2
+set yc [y [sd XMTAC 0]]
+set YTA [expr {$yc - 1.5}]
+set YTB [expr {$yc - 2.5}]
+set YVN [expr {$yc - 0.3}]
+set YNA [expr {$yc + 1.2}]
+set YNB [expr {$yc + 2.3}]
+up3 [x [sd XMTAC 1]] $YTA
+h3 $YTA [tx ta] [x [sd XMTAC 1]]
+up3 [x [sd XMTBC 1]] $YTB
+h3 $YTB [tx tb] [x [sd XMTBC 1]]
+foreach k {0 2} {up3 [x [sd XMTAC $k]] $YNA; up3 [x [sd XMTBC $k]] $YNB}
+h3 $YNA [tx na] [x [sd XMTAC 2]]
+h3 $YNB [tx nb] [x [sd XMTBC 2]]
+foreach n {ta tb na nb} yy [list $YTA $YTB $YNA $YNB] {via 2 [tx $n] $yy}
+v2 [tx ta] [expr {[y [sd XT 0]] + 3}] $YTA
+v2 [tx tb] [y [sd XT 0]] $YTB
+v2 [tx vbn] [y [gp XT 0 1]] $YVN
+via 2 [tx vbn] $YVN
+foreach n {XMT1 XMT2} {up3 [x [gp $n 0 -1]] $YVN}
+h3 $YVN [tx vbn] [x [gp XMT2 0 -1]]
+h1 [y [gp XMTAC 0 1]] [x [gp XMTAC 0 1]] [x [gp XMTBC 1 1]]
+lab vbnc m1 [x [gp XMTAC 1 1]] [y [gp XMTAC 0 1]]
+h1 [y [gp XMCAP 0 1]] [x [gp XMCAP 0 1]] [x [gp XMCAM 1 1]]
+lab vbc m1 [x [gp XMCAP 1 1]] [y [gp XMCAP 0 1]]
+
+# AUTO-ZERO SWITCHES
+# out side: switch strip 0 to outp (m3 YLP, 57.9) or outm (m3 YLM, 59.0); gate side: m1 links in each row
+# joined by m2, then m4 to the gate lines. phi_az and phi_az_b: m3 under the NMOS row and over
+# the PMOS row, joined by m2 in the right channel.
+set OUT {inap outm inam outp inbp outp inbm outm}
+set YQN [y [sd XDN_inap 0]]
+set YQP [y [sd XDP_inap 0]]
+set YA1 [expr {[bx XAZN_inap b] - 1.9}]
+set YA2 [expr {[bx XAZN_inap b] - 1.1}]
+set YA3 [expr {[top $AZP] + 0.55}]
+set YA4 [expr {[top $AZP] + 1.35}]
+set XPH 36.5
+set XPHB 37.2
+# gate lines (m4) and the heights of their jogs in the PMOS row
+set GL [dict create inap 32.6 inam 33.8 inbp 35.0 inbm 36.2]
+set GJ [dict create inap [expr {$YQP + 2.35}] inam [expr {$YQP + 1.55}] inbp [expr {$YQP + 0.75}] inbm [expr {$YQP - 0.85}]]
+foreach g {inap inam inbp inbm} {
+    set yo [expr {[dict get $OUT $g] eq "outp" ? $YLP : $YLM}]
+    lassign [sd XAZN_$g 0] sx sy
+    via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    lassign [sd XAZP_$g 0] sx sy
+    set sy [expr {$sy - 0.4}]
+    via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    h1 $YQN [x [sd XAZN_$g 1]] [x [sd XDN_$g 1]]
+    h1 $YQP [x [sd XAZP_$g 1]] [x [sd XDP_$g 1]]
+    set xq [x [sd XDN_$g 1]]
+    via 1 $xq $YQN; v2 $xq $YQN $YQP
+    w m2 0.3 $xq $YQP [x [sd XDP_$g 1]] $YQP
+    set xq [x [sd XDP_$g 1]]
+    vs 1 4 $xq $YQP
+    set yj [dict get $GJ $g]
+    w m4 0.4 $xq $YQP $xq $yj
+    w m4 0.4 $xq $yj [dict get $GL $g] $yj
+    # phases
+    lassign [gp XAZN_$g 0 -1] px py; drop $px $py $YA1
+    lassign [gp XDN_$g 0 -1] px py; drop $px $py $YA2
+    lassign [gp XAZP_$g 0 1] px py; drop $px $py $YA3
+    lassign [gp XDP_$g 0 1] px py; drop $px $py $YA4
+}
+wo m3 [x [sd XAZN_inam 0]] $YLP [x [sd XAZP_inbp 0]] $YLP
+w m3 0.42 $XP $YLP $XPA $YLP
+wo m3 [x [sd XAZN_inap 0]] $YLM [x [sd XAZP_inbm 0]] $YLM
+h3 $YA1 [x [gp XAZN_inap 0 -1]] $XPH
+h3 $YA4 [x [gp XDP_inap 0 1]] $XPH
+h3 $YA2 [x [gp XDN_inap 0 -1]] $XPHB
+h3 $YA3 [x [gp XAZP_inap 0 1]] $XPHB
+v2 $XPH $YA1 $YA4
+v2 $XPHB $YA2 $YA3
+foreach yy [list $YA1 $YA4] {via 2 $XPH $yy}
+foreach yy [list $YA2 $YA3] {via 2 $XPHB $yy}
+lab phi_az m2 $XPH [expr {($YA1 + $YA4) / 2}]
+lab phi_az_b m2 $XPHB [expr {($YA2 + $YA3) / 2}]
+# PMOS wells of the switches to avdd (trunk at x 42.5, m2)
+set XAV 42.5
+lassign [ring XDP_inbm r] rx
+set yy [expr {[y [sd XDP_inbm 0]] - 1.0}]
+lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
+
+# INPUT PAIRS
+# strips: drains of the A devices at 0 1 5 9 13 14, of the B devices at 3 7 11, sources even
+proc pair {n da db s ga gb} {
+    set yc [y [sd $n 0]]
+    set yda [expr {$yc + 1.5}]
+    set ydb [expr {$yc - 1.5}]
+    foreach k {0 1 5 9 13 14} {up3 [x [sd $n $k]] $yda}
+    foreach k {3 7 11} {up3 [x [sd $n $k]] $ydb}
+    foreach k {2 4 6 8 10 12} {up3 [x [sd $n $k]] $yc}
+    h3 $yda [tx $da] [x [sd $n 14]]
+    h3 $ydb [tx $db] [x [sd $n 11]]
+    h3 $yc [tx $s] [x [sd $n 12]]
+    foreach t [list $da $db $s] yy [list $yda $ydb $yc] {via 2 [tx $t] $yy}
+    # gates: A on the top pads, B on the bottom pads
+    global GL
+    set yt [y [gp $n 0 1]]
+    set yb [y [gp $n 0 -1]]
+    foreach j {1 4 5 8 9 12} {via 1 [x [gp $n $j 1]] $yt}
+    foreach j {2 3 6 7 10 11} {via 1 [x [gp $n $j -1]] $yb}
+    w m2 0.3 [x [gp $n 1 1]] $yt [dict get $GL $ga] $yt
+    w m2 0.3 [x [gp $n 2 -1]] $yb [dict get $GL $gb] $yb
+    vs 2 4 [dict get $GL $ga] $yt
+    vs 2 4 [dict get $GL $gb] $yb
+    # dummy gates tied to their own strips, so that each dummy is wholly shorted
+    foreach {j k} {0 0 13 14} {
+        lassign [gp $n $j -1] px py
+        lassign [sd $n $k -2.95] sx sy
+        r m1 [expr {min($px, $sx) - 0.115}] [expr {$py - 0.115}] [expr {max($px, $sx) + 0.115}] [expr {$py + 0.115}]
+        r m1 [expr {$sx - 0.115}] [expr {$py - 0.115}] [expr {$sx + 0.115}] $sy
+    }
+}
+pair XPA dm dp na inap inam
+pair XPB dp dm nb inbp inbm
+v2 [tx na] $YNA [y [sd XPA 0]]
+v2 [tx nb] $YNB [y [sd XPB 0]]
+v2 [tx dp] $YDP [expr {[y [sd XPA 0]] - 1.5}]
+v2 [tx dm] $YDM [expr {[y [sd XPA 0]] + 1.5}]
+
+# LEFT LINES
+# m2 over the resistor: vref 1.6, pix 2.4, phi1 3.2, phi1_b 4.0
+set LX [dict create vref 1.6 pix 2.4 phi1 3.2 phi1_b 4.0]
+proc lx {n} {global LX; dict get $LX $n}
+
+# RESET-PLATE SWITCHES
+# prst: m1 link over the PMOS strips, m2 from the NMOS, m3 up to the rst plate; the phase
+# lines leave on m3 under the row, vref on m3 over it
+set YC1 [expr {[top {XPA}] + 0.8}]
+set YC2 [expr {[top {XPA}] + 1.6}]
+set YC3 [expr {[top {XPA}] + 2.4}]
+set YL [expr {[y [sd XMS1DP 0]] - 0.1}]
+h1 $YL [x [sd XM1RP 1]] [x [sd XMS1P 0]]
+set XPR [x [sd XMS1DP 1]]
+set YVR [expr {[top {XM1RP}] + 1.05}]
+set YPR [expr {[top {XM1RP}] + 2.05}]
+set YPL [expr {$RY1 - 8.66 + 0.3}]
+via 1 $XPR $YL; v2 $XPR $YL $YPR; via 2 $XPR $YPR
+w m3 0.4 $XPR $YPR $XPR $YPL
+lassign [sd XM1RN 1] sx sy
+set sy [expr {$sy - 0.2}]
+via 1 $sx $sy; v2 $sx $sy $YPR; w m2 0.3 $sx $YPR $XPR $YPR
+lassign [sd XM1RN 0] sx sy
+drop $sx [expr {$sy - 0.2}] $YVR
+lassign [sd XM1RP 0] sx sy
+drop $sx [expr {$sy + 0.4}] $YVR
+h3 $YVR [lx vref] $sx
+via 2 [lx vref] $YVR
+lassign [gp XM1RN 0 -1] px py; drop $px $py $YC2; h3 $YC2 [lx phi1] $px; via 2 [lx phi1] $YC2
+lassign [gp XM1RP 0 -1] px py; drop $px $py $YC3; h3 $YC3 [lx phi1_b] $px; via 2 [lx phi1_b] $YC3
+lassign [sd XMS1P 1] sx sy; drop $sx [expr {$sy - 0.5}] $YC1; h3 $YC1 [lx pix] $sx; via 2 [lx pix] $YC1
+lab s1_b m1 [x [gp XMS1P 0 -1]] [y [gp XMS1P 0 -1]]
+lab s1 m1 [x [gp XMS1DP 0 -1]] [y [gp XMS1DP 0 -1]]
+lassign [ring XMS1P r] rx
+set yy [expr {[y [sd XMS1P 0]] + 0.1}]
+lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
+
+# SIGNAL-PLATE SWITCHES
+set YLN [y [sd XM1SN 1]]
+set YLS [expr {[y [sd XM1SP 1]] - 0.5}]
+h1 $YLN [x [sd XM1SN 1]] [x [sd XMS2N 0]]
+h1 $YLS [x [sd XM1SP 1]] [x [sd XMS2P 0]]
+set XSN [expr {([x [sd XM1SN 1]] + [x [sd XMS2N 0]]) / 2.0}]
+set XSP [expr {([x [sd XM1SP 1]] + [x [sd XMS2P 0]]) / 2.0}]
+set YSG [expr {$YS2 - 1.9}]
+via 1 $XSN $YLN; v2 $XSN $YLN $YSG
+via 1 $XSP $YLS; v2 $XSP $YLS $YSG
+w m2 0.3 $XSN $YSG $XSP $YSG
+via 2 $XSN $YSG
+w m3 0.4 $XSN $YSG $XSN [expr {[lindex $RY 4] + 8.5}]
+set YV2 [expr {[top {XM1SP}] + 0.65}]
+set YX2 [expr {[top {XM1SP}] + 1.45}]
+lassign [sd XM1SN 0] sx sy; drop $sx [expr {$sy - 0.3}] $YV2
+lassign [sd XM1SP 0] sx sy; drop $sx [expr {$sy + 0.2}] $YV2
+h3 $YV2 [lx vref] $sx
+lassign [sd XMS2N 1] sx sy; drop $sx [expr {$sy - 0.3}] $YX2
+set x1 $sx
+lassign [sd XMS2P 1] sx sy; drop $sx [expr {$sy + 0.2}] $YX2
+h3 $YX2 [lx pix] $sx
+set YP1 [expr {$YS2 - 1.4}]
+set YP2 [expr {$YS2 - 0.6}]
+lassign [gp XM1SN 0 -1] px py; drop $px $py $YP1; h3 $YP1 [lx phi1] $px
+lassign [gp XM1SP 0 -1] px py; drop $px $py $YP2; h3 $YP2 [lx phi1_b] $px
+lab s2 m1 [x [gp XMS2N 0 -1]] [y [gp XMS2N 0 -1]]
+lab s2_b m1 [x [gp XMS2P 0 -1]] [y [gp XMS2P 0 -1]]
+lassign [ring XMS2P r] rx
+set yy [expr {[y [sd XMS2P 0]] + 0.3}]
+lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
+v2 $XAV $YAV $yy
+lab avdd m2 $XAV [expr {$yy - 1.0}]
+foreach n {vref pix phi1 phi1_b} y1 [list $YVR $YC1 $YC2 $YC3] y2 [list $YV2 $YX2 $YP1 $YP2] {
+    v2 [lx $n] $y1 $y2
+    via 2 [lx $n] $y2
+    lab $n m2 [lx $n] [expr {$y2 - 1.0}]
+}
+
+# ARRAY WIRING
+# top plates of a row joined across the column gap
+foreach i {1 2 3 4} {r m4 23.0 [expr {[lindex $RY $i] - 2.0}] 25.4 [expr {[lindex $RY $i] + 2.0}]}
+# ref tabs of rows 2 and 3 (one line) with the dummies' tabs, to the vref line
+set YT23 [expr {[lindex $RY 2] + 8.4}]
+r m4 [expr {[lx vref] - 0.3}] [expr {$YT23 - 0.24}] 42.7 [expr {$YT23 + 0.24}]
+vs 2 4 [lx vref] $YT23
+# row 1: ref unit's tab to the right dummy's
+set YT1 [expr {$RY1 - 8.4}]
+r m4 39.0 [expr {$YT1 - 0.24}] 40.6 [expr {$YT1 + 0.24}]
+# dummies' bottom plates joined up the edges
+foreach x1 {5.8 40.6} {
+    foreach i {1 3} {
+        set yy [expr {[lindex $RY $i] + 7.0}]
+        r m3 $x1 $yy [expr {$x1 + 2.0}] [expr {$yy + 1.6}]
+    }
+}
+# ramp tab
+set YT4 [expr {[lindex $RY 4] + 8.4}]
+r m4 [expr {$CX1 - 3.0}] [expr {$YT4 - 0.24}] [expr {$CX1 + 3.0}] [expr {$YT4 + 0.24}]
+lab ramp m4 $CX1 $YT4
+
+# GATE LINES
+# m5 from each row's top plate down past the array, m4 jog to its line, m4 down to the
+# pairs and the auto-zero switches
+# the via4 sits on the row's bridge; rows higher up take the outer lines
+set GM [dict create inap {20.8 3 96.2} inam {17.6 4 97.8} inbp {30.8 2 99.4} inbm {27.6 1 101.0}]
+foreach g {inap inam inbp inbm} {
+    lassign [dict get $GM $g] xm i yj
+    set yr [lindex $RY $i]
+    via 4 24.2 $yr
+    w m5 1.6 24.2 $yr $xm $yr
+    w m5 1.6 $xm $yr $xm $yj
+    via 4 $xm $yj
+    set xl [dict get $GL $g]
+    w m4 0.4 $xm $yj $xl $yj
+    w m4 0.4 $xl $yj $xl [dict get $GJ $g]
+}
+
+# SUPPLY TIES
+# sources that met their ring only through the well or substrate, joined in metal
+foreach {n k d} {XCP 0 -0.6 XCM 1 -0.6 XMX 0 0 XMY 1 0} {
+    lassign [sd $n $k] sx sy
+    set sy [expr {$sy + $d}]
+    via 1 $sx $sy; v2 $sx $sy $YAV; via 2 $sx $YAV
+}
+set XVS 8.8
+set YVS [expr {[bx XMT1 b] + 0.325}]
+via 2 $XVS [expr {[y [sd XT 0]] - 3}]
+v2 $XVS [expr {[y [sd XT 0]] - 3}] $YVS
+via 2 $XVS $YVS
+foreach n {XMT1 XMT2} {
+    set rx [expr {[x [sd $n 0]] - 1.5}]
+    lc $rx $YVS; up3 $rx $YVS
+}
+h3 $YVS $XVS [expr {[x [sd XMT2 0]] - 1.5}]
+
+# OUTPUT
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "core strip: %.2f um wide, %.2f um high" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+file mkdir build/layout
+gds write build/layout/core.gds
+quit -noprompt

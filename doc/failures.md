@@ -41,6 +41,24 @@ at tt unless a corner is named.
   where the signal is zero. So the ratio Csig/Cramp, about 0.085 % sigma with 200 fF units,
   made most of it, more than the 0.07 % that the plan assumed, and one seed came within
   0.03 mV of the bench's 3 mV window. Fix: 400 fF units (14 x 14 um).
+- **Output time constant 55 to 71 ns once the gain resistor's sidewall was loaded.** The
+  combined kit model gives res_high_po its area capacitance only, and Magic extracts nothing
+  for a resistor body. The kit's libs.tech/ngspice model adds about 21 fF of sidewall per
+  200 um segment. With that term as an estimated load (`spice/sidewall.spice`) the gain
+  bench gave tau 64, 71 and 55 ns at tt, ss_cold and ff_hot, against a 50 ns budget. Fix:
+  input pairs W = 36 um (nf = 6) for more gm at the same 6 uA, resistor segments of 160 um
+  instead of 200 um (1.3 MOhm), input cascodes W = 8 um, and latch coupling and node
+  capacitors of about 11 and 14 fF instead of 20 and 25 fF. Schematic tau is now 38, 42 and
+  32 ns, gain 37.9, 40.4 and 35.5 dB. With the kit's libs.tech/ngspice resistor model in
+  place of the estimated term, ss_cold gave 39.4 dB and 40.8 ns (42.2 ns with the term), so
+  the estimate is slightly pessimistic.
+- **Narrow load cascodes starved the CMFB at ss_cold.** Load cascodes of W = 4 um took
+  another 3 ns off tau, but at ss_cold the output common mode sat at 1.69 V, the CMFB loop
+  gain was 0.016 and start-up never settled. The cascodes stay at W = 8 um.
+- **The wider input pairs tripled the pixel-offset shift at tt.** The 50 mV shift went from
+  0.05 to 0.15 mV and the 100 mV shift to 0.25 mV (limits 0.5 and 1 mV). The pairs now run
+  nearer weak inversion, where their large-signal transfers and gate capacitances differ
+  more between the two displaced pairs. Not fixed: both rows keep their margin.
 
 ## Latch and level shifter
 
