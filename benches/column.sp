@@ -63,7 +63,10 @@ aout [phi_azd phi1d s1d s2d phi2d end c9d c8d c7d c6d c5d c4d c3d c2d c1d c0d do
 .control
 save i(vavdd) i(vdvdd) v(pix) v(ramp) v(q) v(done) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(xdut.outp) v(xdut.outm) v(xdut.xlatch.inp) v(xdut.xlatch.inm)
-tran 0.5n 8310n
+* Icarus cannot step back: a step that ngspice rejects after the sequencer has passed a clock
+* edge prints a time-reversal error, which voids the run. A 0.25 ns maximum step keeps
+* rejections rare; at 0.5 ns one ff_hot run met one.
+tran 0.25n 8310n
 
 * LEVELS THE RUN SIMULATED
 meas tran vrst_v find v(pix) at=4715n

@@ -172,21 +172,25 @@ dev XMT2 nfet_g5v0d10v5 {w 2 l 8} [expr {$x + [dict get $G(XMT1) hw]}] $YN2 90 b
 set N2 {XMTAC XMTBC XMT1 XMT2}
 
 # AUTO-ZERO SWITCHES
-# per gate: switch then dummy; gates in the order inap inam inbp inbm
+# per gate: switch then dummy, in the order of the gate lines (left to right)
+set AZ {inbm inbp inap inam}
+set AZL [lindex $AZ 0]
+set AZR [lindex $AZ end]
 set YAZN [expr {[top $N2] + 3.0}]
 set specs {}
-foreach g {inap inam inbp inbm} {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5}}
+foreach g $AZ {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5}}
 row $XL $YAZN b $specs
 set YAZP [expr {[top {XAZN_inap}] + 2.0}]
 set specs {}
-foreach g {inap inam inbp inbm} {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5}}
+foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5}}
 row $XL $YAZP b $specs
-set AZP {XAZP_inap XDP_inap XAZP_inam XDP_inam XAZP_inbp XDP_inbp XAZP_inbm XDP_inbm}
+set AZP {}
+foreach g $AZ {lappend AZP XAZP_$g XDP_$g}
 well $AZP
 
 # INPUT PAIRS
 # one row per pair, fingers dummy A B B A A B B A A B B A dummy on shared strips
-set YPB [expr {[top $AZP] + 2.0}]
+set YPB [expr {[top $AZP] + 9.0}]
 row $XL $YPB b {XPB nfet_g5v0d10v5 {w 6 l 1 nf 14}}
 set YPA [expr {[top XPB] + 3.0}]
 row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
@@ -203,7 +207,7 @@ puts "ROWS: N1 $YN1 N2 $YN2 AZN $YAZN AZP $YAZP PB $YPB PA $YPA S1 $YS1 top [top
 # down, rows 2 and 4 up, so the ref tabs of rows 2 and 3 share one gap and the rst, sig and
 # ramp tabs face out of the array.
 set CX0 16.4
-set CX1 32.0
+set CX1 37.9
 set RY1 [expr {[top {XM1RP XM1RN}] + 9.0 + 8.66}]
 set RY [list 0 $RY1 [expr {$RY1 + 15.6}] [expr {$RY1 + 32.4}] [expr {$RY1 + 48.0}]]
 proc unit {name cx cy o {pars {w 14 l 14}}} {
@@ -387,7 +391,7 @@ set YHM [expr {$RB - 0.6}]
 set YJM [expr {[top $N1] + 1.7}]
 set XP [x [sd XMSHP 0]]
 set XM [x [sd XMCAM 1]]
-set XMA [expr {[x [sd XAZN_inbm 0]] - 0.575}]
+set XMA [expr {[x [sd XAZN_$AZR 0]] - 0.575}]
 set XRM 8.6
 set XPA [x [sd XAZN_inbp 0]]
 # outp
@@ -414,7 +418,6 @@ wo m2 $XM $YS $XM $YJM
 wo m2 $XM $YJM $XMA $YJM
 wo m2 $XMA $YJM $XMA $YLM
 via 2 $XMA $YLM
-w m3 0.42 $XMA $YLM [x [sd XAZN_inbm 0]] $YLM
 via 1 [x [sd XMLMC 1]] $YO
 wo m2 $XM $YO [x [sd XMLMC 1]] $YO
 lassign [sd XMCAM 1] sx sy
@@ -426,8 +429,8 @@ via 1 $px $py; wo m2 $XM $py $px $py
 vs 1 4 [rx 7] $YHM
 wo m4 [rx 7] $YHM $XRM $YHM
 wo m4 $XRM $YHM $XRM $YLM
-wo m4 $XRM $YLM [x [sd XAZN_inap 0]] $YLM
-via 3 [x [sd XAZN_inap 0]] $YLM
+wo m4 $XRM $YLM [x [sd XAZN_$AZL 0]] $YLM
+via 3 [x [sd XAZN_$AZL 0]] $YLM
 lab outm m2 $XM [expr {$YJM - 2.0}]
 
 # PAIR DRAINS TO THE NMOS CASCODES
@@ -479,10 +482,27 @@ set YA3 [expr {[top $AZP] + 0.55}]
 set YA4 [expr {[top $AZP] + 1.35}]
 set XPH 36.5
 set XPHB 37.2
-# gate lines (m4) and the heights of their jogs in the PMOS row
-set GL [dict create inap 32.6 inam 33.8 inbp 35.0 inbm 36.2]
-set GJ [dict create inap [expr {$YQP + 2.35}] inam [expr {$YQP + 1.55}] inbp [expr {$YQP + 0.75}] inbm [expr {$YQP - 0.85}]]
-foreach g {inap inam inbp inbm} {
+# GATE BUNDLE
+# gate lines on m4 with vss shields between them, in nine tracks: S G1 S G2 S G3 S G4 S, gates
+# in the order of AZ. From the array's central channel (pitch 0.65) they turn right above the
+# reset-plate switches, come down right of the pairs (pitch 0.7), turn left over the
+# auto-zero switches and drop, each between its switch's two phase drops.
+set NT 9
+set XC0 23.99
+set XB0 35.7
+for {set k 0} {$k < $NT} {incr k} {
+    set TC($k) [expr {$XC0 + 0.65 * $k}]
+    set TB($k) [expr {$XB0 + 0.7 * $k}]
+    set TW($k) [expr {$k % 2 ? 0.4 : 0.3}]
+}
+set GK [dict create]
+foreach g $AZ k {1 3 5 7} {dict set GK $g $k}
+set GL [dict create]
+foreach g $AZ {dict set GL $g $TB([dict get $GK $g])}
+# drop of each gate: midway between its PMOS switch's and PMOS dummy's gate pads
+set XD [dict create]
+foreach g $AZ {dict set XD $g [expr {([x [gp XAZP_$g 0 1]] + [x [gp XDP_$g 0 1]]) / 2.0}]}
+foreach g $AZ {
     set yo [expr {[dict get $OUT $g] eq "outp" ? $YLP : $YLM}]
     lassign [sd XAZN_$g 0] sx sy
     via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
@@ -495,23 +515,24 @@ foreach g {inap inam inbp inbm} {
     via 1 $xq $YQN; v2 $xq $YQN $YQP
     w m2 0.3 $xq $YQP [x [sd XDP_$g 1]] $YQP
     set xq [x [sd XDP_$g 1]]
-    vs 1 4 $xq $YQP
-    set yj [dict get $GJ $g]
-    w m4 0.4 $xq $YQP $xq $yj
-    w m4 0.4 $xq $yj [dict get $GL $g] $yj
+    via 1 $xq $YQP
+    set xa [expr {min([dict get $XD $g], [x [sd XDN_$g 1]]) - 0.15}]
+    set xb [expr {max([dict get $XD $g], $xq) + 0.15}]
+    r m2 $xa [expr {$YQP - 0.19}] $xb [expr {$YQP + 0.19}]
+    vs 2 4 [dict get $XD $g] $YQP
     # phases
     lassign [gp XAZN_$g 0 -1] px py; drop $px $py $YA1
     lassign [gp XDN_$g 0 -1] px py; drop $px $py $YA2
     lassign [gp XAZP_$g 0 1] px py; drop $px $py $YA3
     lassign [gp XDP_$g 0 1] px py; drop $px $py $YA4
 }
-wo m3 [x [sd XAZN_inam 0]] $YLP [x [sd XAZP_inbp 0]] $YLP
+# both output buses pass every switch, so each gate's link crosses both
+foreach yo [list $YLP $YLM] {wo m3 [x [sd XAZN_$AZL 0]] $yo [x [sd XAZP_$AZR 0]] $yo}
 w m3 0.42 $XP $YLP $XPA $YLP
-wo m3 [x [sd XAZN_inap 0]] $YLM [x [sd XAZP_inbm 0]] $YLM
-h3 $YA1 [x [gp XAZN_inap 0 -1]] $XPH
-h3 $YA4 [x [gp XDP_inap 0 1]] $XPH
-h3 $YA2 [x [gp XDN_inap 0 -1]] $XPHB
-h3 $YA3 [x [gp XAZP_inap 0 1]] $XPHB
+h3 $YA1 [x [gp XAZN_$AZL 0 -1]] $XPH
+h3 $YA4 [x [gp XDP_$AZL 0 1]] $XPH
+h3 $YA2 [x [gp XDN_$AZL 0 -1]] $XPHB
+h3 $YA3 [x [gp XAZP_$AZL 0 1]] $XPHB
 v2 $XPH $YA1 $YA4
 v2 $XPHB $YA2 $YA3
 foreach yy [list $YA1 $YA4] {via 2 $XPH $yy}
@@ -520,8 +541,8 @@ lab phi_az m2 $XPH [expr {($YA1 + $YA4) / 2}]
 lab phi_az_b m2 $XPHB [expr {($YA2 + $YA3) / 2}]
 # PMOS wells of the switches to avdd (trunk at x 42.5, m2)
 set XAV 42.5
-lassign [ring XDP_inbm r] rx
-set yy [expr {[y [sd XDP_inbm 0]] - 1.0}]
+lassign [ring XDP_$AZR r] rx
+set yy [expr {[y [sd XDP_$AZR 0]] - 1.0}]
 lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
 
 # INPUT PAIRS
@@ -639,17 +660,19 @@ foreach n {vref pix phi1 phi1_b} y1 [list $YVR $YC1 $YC2 $YC3] y2 [list $YV2 $YX
 }
 
 # ARRAY WIRING
-# top plates of a row joined across the column gap
-foreach i {1 2 3 4} {r m4 23.0 [expr {[lindex $RY $i] - 2.0}] 25.4 [expr {[lindex $RY $i] + 2.0}]}
-# ref tabs of rows 2 and 3 (one line) with the dummies' tabs, to the vref line
+set DX [expr {$CX1 - 32.0}]
+# ref tabs of rows 2 and 3 with the dummies' tabs, to the vref line: m4 beside the array, m3
+# under the gate channel
 set YT23 [expr {[lindex $RY 2] + 8.4}]
-r m4 [expr {[lx vref] - 0.3}] [expr {$YT23 - 0.24}] 42.7 [expr {$YT23 + 0.24}]
+r m4 [expr {[lx vref] - 0.3}] [expr {$YT23 - 0.24}] 23.54 [expr {$YT23 + 0.24}]
+r m4 [expr {$CX1 - 7.14}] [expr {$YT23 - 0.24}] [expr {42.7 + $DX}] [expr {$YT23 + 0.24}]
+r m3 23.0 [expr {$YT23 - 0.24}] [expr {$CX1 - 6.6}] [expr {$YT23 + 0.24}]
 vs 2 4 [lx vref] $YT23
 # row 1: ref unit's tab to the right dummy's
 set YT1 [expr {$RY1 - 8.4}]
-r m4 39.0 [expr {$YT1 - 0.24}] 40.6 [expr {$YT1 + 0.24}]
+r m4 [expr {39.0 + $DX}] [expr {$YT1 - 0.24}] [expr {40.6 + $DX}] [expr {$YT1 + 0.24}]
 # dummies' bottom plates joined up the edges
-foreach x1 {5.8 40.6} {
+foreach x1 [list 5.8 [expr {40.6 + $DX}]] {
     foreach i {1 3} {
         set yy [expr {[lindex $RY $i] + 7.0}]
         r m3 $x1 $yy [expr {$x1 + 2.0}] [expr {$yy + 1.6}]
@@ -661,21 +684,59 @@ r m4 [expr {$CX1 - 3.0}] [expr {$YT4 - 0.24}] [expr {$CX1 + 3.0}] [expr {$YT4 + 
 lab ramp m4 $CX1 $YT4
 
 # GATE LINES
-# m5 from each row's top plate down past the array, m4 jog to its line, m4 down to the
-# pairs and the auto-zero switches
-# the via4 sits on the row's bridge; rows higher up take the outer lines
-set GM [dict create inap {20.8 3 96.2} inam {17.6 4 97.8} inbp {30.8 2 99.4} inbm {27.6 1 101.0}]
-foreach g {inap inam inbp inbm} {
-    lassign [dict get $GM $g] xm i yj
+# row i's left top plate reaches its track G_i on m4 (row 4 joins its right plate too); rows 1
+# to 3 join their right plates by m5 over the channel, with both via4 off the MIM contacts.
+# Shield S_j starts under row j+1's stub.
+set XR0 [expr {$CX1 - 6.805}]
+set XRV [expr {$TC([expr {$NT - 1}]) + 0.15 + 0.3 + 0.59}]
+foreach g $AZ i {1 2 3 4} {
     set yr [lindex $RY $i]
-    via 4 24.2 $yr
-    w m5 1.6 24.2 $yr $xm $yr
-    w m5 1.6 $xm $yr $xm $yj
-    via 4 $xm $yj
-    set xl [dict get $GL $g]
-    w m4 0.4 $xm $yj $xl $yj
-    w m4 0.4 $xl $yj $xl [dict get $GJ $g]
+    set k [dict get $GK $g]
+    set YT($k) $yr
+    set YT([expr {$k + 1}]) [expr {$yr - 1.1}]
+    if {$i == 4} {
+        r m4 23.0 [expr {$yr - 0.4}] [expr {$XR0 + 0.3}] [expr {$yr + 0.4}]
+    } else {
+        set xv [expr {$TC($k) - 0.39}]
+        r m4 23.0 [expr {$yr - 0.4}] [expr {$TC($k) + 0.2}] [expr {$yr + 0.4}]
+        r m4 [expr {$XRV - 0.59}] [expr {$yr - 0.59}] [expr {$XR0 + 0.3}] [expr {$yr + 0.59}]
+        via 4 $xv $yr
+        via 4 $XRV $yr
+        w m5 1.6 $xv $yr $XRV $yr
+    }
 }
+set YT(0) [expr {$RY1 - 1.1}]
+# turns: right above the reset-plate switches (leftmost lowest), left over the auto-zero
+# switches (leftmost highest)
+set YJ0 [expr {[lindex $RY 1] - 8.66 - 0.3 - 6.0}]
+set YH0 [expr {$YA4 + 0.95}]
+set YSV [expr {[y [ring XPB b]] - 0.2}]
+for {set k 0} {$k < $NT} {incr k} {
+    set wd $TW($k)
+    set yj [expr {$YJ0 + 0.7 * $k}]
+    set yh [expr {$YH0 + 0.7 * ($NT - 1 - $k)}]
+    w m4 $wd $TC($k) $YT($k) $TC($k) $yj
+    w m4 $wd $TC($k) $yj $TB($k) $yj
+    w m4 $wd $TB($k) $yj $TB($k) $yh
+    if {$k % 2} {
+        set g [lindex $AZ [expr {$k / 2}]]
+        set xd [dict get $XD $g]
+        w m4 $wd $TB($k) $yh $xd $yh
+        w m4 $wd $xd $yh $xd $YQP
+    } else {
+        # a shield ends just right of the drop above it; the top one passes over its drop
+        if {$k == 0} {
+            set xe [expr {[dict get $XD [lindex $AZ 0]] - 0.6}]
+        } else {
+            set xe [expr {[dict get $XD [lindex $AZ [expr {$k / 2 - 1}]]] + 0.7}]
+        }
+        w m4 $wd $TB($k) $yh $xe $yh
+        via 3 $TB($k) $YSV
+    }
+}
+# shields to vss: m3 along pair B's guard ring
+h3 $YSV [x [ring XPB b 0.6]] [expr {$TB([expr {$NT - 1}]) + 0.3}]
+foreach t {0.6 0.8} {lassign [ring XPB b $t] rx ry; lc $rx $ry; up3 $rx $ry}
 
 # SUPPLY TIES
 # sources that met their ring only through the well or substrate, joined in metal

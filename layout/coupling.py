@@ -47,6 +47,9 @@ SYSTEMATIC_MAX = 1.0
 # 0.8 fF is 0.1 mV at 50 mV.
 UNIT_FRINGE_DIFF = 0.2
 GATE_PAIRS_DIFF = 0.8
+# Each gate's whole capacitance sets its pair's divider; gates of pair A and pair B that
+# differ by dC leave dC / 920 fF of the pixel offset uncancelled, so 1.8 fF is 0.1 mV at 50 mV.
+GATE_TOTALS_DIFF = 1.8
 
 # TRIP SENSITIVITY
 # Charge dQ on a node moves the ramp-referred trip by SIGN * dQ / SENSITIVITY. A gate with
@@ -166,6 +169,9 @@ def report(pairs):
     pair_a, pair_b = fringe("inap", "inam"), fringe("inbp", "inbm")
     rows.append(("gate_pairs", abs(pair_a - pair_b), GATE_PAIRS_DIFF, abs(pair_a - pair_b) <= GATE_PAIRS_DIFF,
                  f"inap to inam {pair_a:.3f}, inbp to inbm {pair_b:.3f}"))
+    totals = {gate: sum(value for key, value in pairs.items() if net[gate] in key) for gate in GATES}
+    worst("gate_totals", [(abs(totals[x] - totals[y]), f"{x} {totals[x]:.2f} against {y} {totals[y]:.2f}")
+                          for x, y in PARTNERS], GATE_TOTALS_DIFF)
     outputs = []
     for output in ("outp", "outm"):
         total = sum(value for key, value in pairs.items() if net[output] in key)

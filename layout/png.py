@@ -31,7 +31,7 @@ view.set_config("text-visible", "true")
 view.zoom_fit()
 
 # PORTRAIT
-# the strip is about 4.6 times as high as wide
+# the strip is about 4 times as high as wide
 box = view.active_cellview().cell.dbbox()
 height = 2000
 width = int(height * box.width() / box.height()) + 40

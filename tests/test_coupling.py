@@ -94,3 +94,14 @@ def test_gate_pairs_differ_either_way(pair_a, pair_b):
     figure, met, _ = rows(text)["gate_pairs"]
     assert figure == pytest.approx(3.7)
     assert not met
+
+
+@pytest.mark.parametrize("extra_a, extra_b", [(3.0, 0.0), (0.0, 3.0)])
+def test_gate_totals_against_their_partners(extra_a, extra_b):
+    base = (CASES / "clean.spice").read_text().replace(".ends", "")
+    found = rows(base + f"C90 inam vss {extra_a + 0.01}f\nC91 inbm vss {extra_b + 0.01}f\n")
+    figure, met, detail = found["gate_totals"]
+    # clean.spice: inam 2.0 + 0.01 + 18.3 + 18.2 + 10.1 = 48.61 fF, inbm 2.2 + 0.01 + 10.3 + 18.3 + 18.2 = 49.01 fF
+    assert figure == pytest.approx(abs(48.61 + extra_a - 49.01 - extra_b))
+    assert not met
+    assert detail.startswith("inam")

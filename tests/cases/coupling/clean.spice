@@ -27,4 +27,8 @@ C22 inam xsampler_psig 18.3f
 C23 inam ramp 18.2f
 C24 inap inam 10.1f
 C25 inbp inbm 10.3f
+C26 inbm xsampler_prst 18.3f
+C27 inbm vref 18.2f
+C28 inap vref 36.6f
+C29 inbp vref 36.6f
 .ends

@@ -98,6 +98,12 @@ at tt unless a corner is named.
   The ramp was a B-source whose corners ngspice did not know, and a rejected step crossed a
   sequencer edge. Fix: the ramp is a PWL, which gives ngspice its corners as breakpoints,
   and its steps start 2 ns after the clock edge.
+- **d_cosim printed "time reversal ... in Icarus Shim VPI" again** in one ff_hot column run
+  (pix 0.7 V, no offset) after the preamp was mended. Icarus cannot roll back, so when
+  ngspice rejects a step after the sequencer has passed a clock edge the shim reports it; the
+  run finished with the right code, but the error voids it. Fix: a 0.25 ns maximum step in
+  the column bench (42 s a run instead of 25 s), which cleared that run. It lowers the rate
+  of rejected steps and does not remove the hazard: a later change can bring it back.
 - **One strobe disagreed at ff_hot.** On the 0.05 mV staircase q went high one step early
   and low again at the next, in every ff_hot decide run; the trip measure refused the run.
   The latch's resolution there is about 0.05 mV of ramp (0.4 mV at its inputs). Fix: the
