@@ -24,10 +24,4 @@ xlatch outp outm phi_az phi2 en q qb vcm2 dvdd vss latch
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
 + xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm vss sidewall l=160
 
-* WIRE LOADS
-* Phase lines run the height of the core; estimated before layout.
-cwaz phi_az_h vss 10f
-cwazb phi_az_hb vss 10f
-cws1 s1_h vss 5f
-cws2 s2_h vss 5f
 .ends
