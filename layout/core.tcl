@@ -173,16 +173,17 @@ set N2 {XMTAC XMTBC XMT1 XMT2}
 
 # AUTO-ZERO SWITCHES
 # per gate: switch then dummy, in the order of the gate lines (left to right)
+# strips bare of metal1, contacted only where wired: less output to gate coupling
 set AZ {inbm inbp inap inam}
 set AZL [lindex $AZ 0]
 set AZR [lindex $AZ end]
 set YAZN [expr {[top $N2] + 3.0}]
 set specs {}
-foreach g $AZ {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5}}
+foreach g $AZ {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5 viasrc 0 viadrn 0}}
 row $XL $YAZN b $specs
 set YAZP [expr {[top {XAZN_inap}] + 2.0}]
 set specs {}
-foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5}}
+foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0}}
 row $XL $YAZP b $specs
 set AZP {}
 foreach g $AZ {lappend AZP XAZP_$g XDP_$g}
@@ -197,8 +198,9 @@ row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
 
 # RESET-PLATE SWITCHES
 set YS1 [expr {[top XPA] + 3.0}]
+# PMOS strips bare of metal1 and the dummy without a top gate contact: pix off prst, s1 and s1_b equal on it
 set x [row $XL $YS1 b {XM1RN nfet_g5v0d10v5 {w 1 l 0.5}}]
-row [expr {$x + 2.0}] $YS1 b {XM1RP pfet_g5v0d10v5 {w 2 l 0.5} XMS1DP pfet_g5v0d10v5 {w 0.84 l 0.5} XMS1P pfet_g5v0d10v5 {w 1.68 l 0.5}}
+row [expr {$x + 2.0}] $YS1 b {XM1RP pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0} XMS1DP pfet_g5v0d10v5 {w 0.84 l 0.5 topc 0 viasrc 0 viadrn 0} XMS1P pfet_g5v0d10v5 {w 1.68 l 0.5 viasrc 0 viadrn 0}}
 well {XM1RP XMS1P XMS1DP}
 puts "ROWS: N1 $YN1 N2 $YN2 AZN $YAZN AZP $YAZP PB $YPB PA $YPA S1 $YS1 top [top {XM1RP XM1RN}]"
 
@@ -505,10 +507,12 @@ foreach g $AZ {dict set XD $g [expr {([x [gp XAZP_$g 0 1]] + [x [gp XDP_$g 0 1]]
 foreach g $AZ {
     set yo [expr {[dict get $OUT $g] eq "outp" ? $YLP : $YLM}]
     lassign [sd XAZN_$g 0] sx sy
-    via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
     lassign [sd XAZP_$g 0] sx sy
     set sy [expr {$sy - 0.4}]
-    via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    foreach n [list XAZN_$g XDN_$g XDN_$g] k {1 0 1} {lc [x [sd $n $k]] $YQN}
+    foreach n [list XAZP_$g XDP_$g XDP_$g] k {1 0 1} {lc [x [sd $n $k]] $YQP}
     h1 $YQN [x [sd XAZN_$g 1]] [x [sd XDN_$g 1]]
     h1 $YQP [x [sd XAZP_$g 1]] [x [sd XDP_$g 1]]
     set xq [x [sd XDN_$g 1]]
@@ -595,12 +599,19 @@ set YC1 [expr {[top {XPA}] + 0.8}]
 set YC2 [expr {[top {XPA}] + 1.6}]
 set YC3 [expr {[top {XPA}] + 2.4}]
 set YL [expr {[y [sd XMS1DP 0]] - 0.1}]
-h1 $YL [x [sd XM1RP 1]] [x [sd XMS1P 0]]
+h1 $YL [x [sd XM1RP 1]] [x [sd XMS1DP 0]]
+set xm [bx XMS1P l]
+set yt [expr {[y [sd XMS1P 0]] + 0.5}]
+h1 $YL [x [sd XMS1DP 1]] $xm
+w m1 0.23 $xm $YL $xm $yt
+h1 $yt $xm [x [sd XMS1P 0]]
+lc [x [sd XMS1P 0]] $yt
 set XPR [x [sd XMS1DP 1]]
 set YVR [expr {[top {XM1RP}] + 1.05}]
 set YPR [expr {[top {XM1RP}] + 2.05}]
 set YPL [expr {$RY1 - 8.66 + 0.3}]
 via 1 $XPR $YL; v2 $XPR $YL $YPR; via 2 $XPR $YPR
+via 1 [x [sd XMS1DP 0]] $YL; v2 [x [sd XMS1DP 0]] $YL $YPR
 w m3 0.4 $XPR $YPR $XPR $YPL
 lassign [sd XM1RN 1] sx sy
 set sy [expr {$sy - 0.2}]
@@ -613,7 +624,9 @@ h3 $YVR [lx vref] $sx
 via 2 [lx vref] $YVR
 lassign [gp XM1RN 0 -1] px py; drop $px $py $YC2; h3 $YC2 [lx phi1] $px; via 2 [lx phi1] $YC2
 lassign [gp XM1RP 0 -1] px py; drop $px $py $YC3; h3 $YC3 [lx phi1_b] $px; via 2 [lx phi1_b] $YC3
-lassign [sd XMS1P 1] sx sy; drop $sx [expr {$sy - 0.5}] $YC1; h3 $YC1 [lx pix] $sx; via 2 [lx pix] $YC1
+foreach p [list [sd XM1RP 1] [sd XMS1DP 0] [sd XMS1DP 1]] {lc [x $p] $YL}
+lc [x [sd XM1RP 0]] [expr {[y [sd XM1RP 0]] + 0.4}]
+lassign [sd XMS1P 1] sx sy; lc $sx [expr {$sy - 0.75}]; drop $sx [expr {$sy - 0.75}] $YC1; h3 $YC1 [lx pix] $sx; via 2 [lx pix] $YC1
 lab s1_b m1 [x [gp XMS1P 0 -1]] [y [gp XMS1P 0 -1]]
 lab s1 m1 [x [gp XMS1DP 0 -1]] [y [gp XMS1DP 0 -1]]
 lassign [ring XMS1P r] rx
@@ -711,17 +724,23 @@ set YT(0) [expr {$RY1 - 1.1}]
 set YJ0 [expr {[lindex $RY 1] - 8.66 - 0.3 - 6.0}]
 set YH0 [expr {$YA4 + 0.95}]
 set YSV [expr {[y [ring XPB b]] - 0.2}]
+set XTR [expr {$TB(0) - 0.65}]
+set YTR 96.0
+set YE3 [expr {[lindex $RY 3] - 1.9}]
 for {set k 0} {$k < $NT} {incr k} {
     set wd $TW($k)
     set yj [expr {$YJ0 + 0.7 * $k}]
     set yh [expr {$YH0 + 0.7 * ($NT - 1 - $k)}]
-    w m4 $wd $TC($k) $YT($k) $TC($k) $yj
+    set yt [expr {$k == 3 ? $YE3 : ($k == 4 ? $YE3 + 0.65 : $YT($k))}]
+    w m4 $wd $TC($k) $yt $TC($k) $yj
     w m4 $wd $TC($k) $yj $TB($k) $yj
     w m4 $wd $TB($k) $yj $TB($k) $yh
     if {$k % 2} {
         set g [lindex $AZ [expr {$k / 2}]]
         set xd [dict get $XD $g]
-        w m4 $wd $TB($k) $yh $xd $yh
+        # inbp's leg runs on past its drop as a dead end, as far as inbm's drop
+        set xt [expr {$k == 3 ? [dict get $XD $AZL] + 0.7 : $xd}]
+        w m4 $wd $TB($k) $yh $xt $yh
         w m4 $wd $xd $yh $xd $YQP
     } else {
         # a shield ends just right of the drop above it; the top one passes over its drop
@@ -730,10 +749,29 @@ for {set k 0} {$k < $NT} {incr k} {
         } else {
             set xe [expr {[dict get $XD [lindex $AZ [expr {$k / 2 - 1}]]] + 0.7}]
         }
-        w m4 $wd $TB($k) $yh $xe $yh
-        via 3 $TB($k) $YSV
+        # S0's leg leaves a gap for the trim line, whose shield takes S0 to vss
+        if {$k == 0} {
+            w m4 $wd [expr {$XTR - 0.65}] $yh $xe $yh
+        } else {
+            w m4 $wd $TB($k) $yh $xe $yh
+            via 3 $TB($k) $YSV
+        }
     }
 }
+# TRIM LINE
+# inbm's line is the shortest of the four; a dead end inside the bundle's corner, shielded like
+# the bundle, brings its capacitance to that of inam's. It rises from inbm's leg through a gap in
+# S0, between S0 and its own shield, which closes over its top.
+w m4 $TW(1) $XTR [expr {$YH0 + 0.7 * ($NT - 2)}] $XTR $YTR
+set xl [expr {$XTR - 0.65}]
+set yc [expr {$YTR + 0.65}]
+w m4 0.3 $xl [expr {$YH0 + 0.7 * ($NT - 1)}] $xl $yc
+w m4 0.3 $xl $yc $TB(0) $yc
+via 3 [expr {$xl - 0.1}] $YSV
+# inbp's track runs on up the channel to under row 3, shielded as the bundle
+set yc [expr {$YE3 + 0.65}]
+w m4 0.3 $TC(2) [expr {[lindex $RY 2] + 1.05}] $TC(2) $yc
+w m4 0.3 $TC(2) $yc $TC(4) $yc
 # shields to vss: m3 along pair B's guard ring
 h3 $YSV [x [ring XPB b 0.6]] [expr {$TB([expr {$NT - 1}]) + 0.3}]
 foreach t {0.6 0.8} {lassign [ring XPB b $t] rx ry; lc $rx $ry; up3 $rx $ry}
