@@ -132,7 +132,7 @@ proc top {names} {set y -1e9; foreach n $names {set y [expr {max($y, [bx $n t])}
 
 # FLOORPLAN
 # Bottom, full width: tails, PMOS loads and cascodes, output row. Above, the gain resistor on the
-# left and the right column: tail cascodes, auto-zero switches, input pairs, reset-plate
+# left and the right column: auto-zero switches, tail cascodes, input pairs, reset-plate
 # switches, the MIM array (its left dummies over the resistor), signal-plate switches.
 set XC 22.5
 
@@ -160,28 +160,18 @@ set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
 set YR [expr {[top $PM] + 2.0}]
 dev XR res_high_po_0p35 {l 160 nx 9} 4.625 $YR 0 b
 
-# TAIL CASCODES AND CMFB TAILS
-# each CMFB tail stands over the source node of its input pair
-set XL 10.5
-set YN2 [expr {[top $N1] + 3.0}]
-set XS1 [expr {([lindex [sd XMD2 1] 0] + [lindex [sd XMD1 0] 0]) / 2.0}]
-set XS2 [expr {([lindex [sd XMD3 1] 0] + [lindex [sd XMD4 0] 0]) / 2.0}]
-dev XMT1 nfet_g5v0d10v5 {w 2 l 8} $XS1 $YN2 90 b
-set x [row [bx XMT1 r] $YN2 b {XMTAC nfet_g5v0d10v5 {w 6 l 2 nf 2} XMTBC nfet_g5v0d10v5 {w 6 l 2 nf 2}}]
-dev XMT2 nfet_g5v0d10v5 {w 2 l 8} [expr {$x + [dict get $G(XMT1) hw]}] $YN2 90 b
-set N2 {XMTAC XMTBC XMT1 XMT2}
-
 # AUTO-ZERO SWITCHES
-# per gate: switch then dummy, in the order of the gate lines (left to right)
-# strips bare of metal1, contacted only where wired: less output to gate coupling
+# right over the output row; per gate: switch then dummy, in the order of the gate lines (left
+# to right); strips bare of metal1, contacted only where wired: less output to gate coupling
+set XL 10.5
 set AZ {inbm inbp inap inam}
 set AZL [lindex $AZ 0]
 set AZR [lindex $AZ end]
-set YAZN [expr {[top $N2] + 3.0}]
+set YAZN [expr {[top $N1] + 3.2}]
 set specs {}
 foreach g $AZ {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5 viasrc 0 viadrn 0}}
 row $XL $YAZN b $specs
-set YAZP [expr {[top {XAZN_inap}] + 2.0}]
+set YAZP [expr {[top {XAZN_inap}] + 3.0}]
 set specs {}
 foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0}}
 row $XL $YAZP b $specs
@@ -189,9 +179,20 @@ set AZP {}
 foreach g $AZ {lappend AZP XAZP_$g XDP_$g}
 well $AZP
 
+# TAIL CASCODES AND CMFB TAILS
+# above the gate bundle's turn; each CMFB tail over the source node of its input pair, its
+# drain at the bottom
+set YN2 [expr {[top $AZP] + 8.5}]
+set XS1 [expr {([lindex [sd XMD2 1] 0] + [lindex [sd XMD1 0] 0]) / 2.0}]
+set XS2 [expr {([lindex [sd XMD3 1] 0] + [lindex [sd XMD4 0] 0]) / 2.0}]
+dev XMT1 nfet_g5v0d10v5 {w 2 l 8} $XS1 $YN2 270 b
+set x [row [bx XMT1 r] $YN2 b {XMTAC nfet_g5v0d10v5 {w 6 l 2 nf 2} XMTBC nfet_g5v0d10v5 {w 6 l 2 nf 2}}]
+dev XMT2 nfet_g5v0d10v5 {w 2 l 8} [expr {$x + [dict get $G(XMT1) hw]}] $YN2 270 b
+set N2 {XMTAC XMTBC XMT1 XMT2}
+
 # INPUT PAIRS
 # one row per pair, fingers dummy A B B A A B B A A B B A dummy on shared strips
-set YPB [expr {[top $AZP] + 9.0}]
+set YPB 73.43
 row $XL $YPB b {XPB nfet_g5v0d10v5 {w 6 l 1 nf 14}}
 set YPA [expr {[top XPB] + 3.0}]
 row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
@@ -326,13 +327,17 @@ foreach {n k} {XMX 1 XMY 0} {
 set YD [y [sd XMD1 0]]
 h1 $YD [x [sd XMD2 1]] [x [sd XMD1 0]]
 h1 $YD [x [sd XMD3 1]] [x [sd XMD4 0]]
-foreach n {XMT1 XMT2} {
+# down the channels beside the auto-zero switches, m2 at 9.4 and 38.6
+foreach n {XMT1 XMT2} xc {9.4 38.6} {
     lassign [sd $n 0] sx sy
-    via 1 $sx $YD; v2 $sx $YD $sy; via 1 $sx $sy
+    via 1 $sx $sy; w m2 0.3 $sx $sy $xc $sy; v2 $xc $sy [expr {$xc < 20 ? [top $N1] - 0.6 : $YD}]
     lassign [sd $n 1] sx sy
-    set ry [expr {[bx $n b] + 0.325}]
+    set ry [expr {[bx $n t] - 0.325}]
     w m1 0.23 $sx $sy $sx $ry; lc $sx $ry
 }
+set y [expr {[top $N1] - 0.6}]
+via 1 $XS1 $YD; v2 $XS1 $YD $y; vs 2 4 $XS1 $y; vs 2 4 9.4 $y; w m4 0.3 $XS1 $y 9.4 $y
+vs 1 3 $XS2 $YD; via 2 38.6 $YD; w m3 0.3 $XS2 $YD 38.6 $YD
 # sx 29.6 and cmc 30.5 on m3 between the PMOS rows and the output row
 set YSX [expr {[top $PM] + 0.6}]
 set YCM [expr {[top $PM] + 1.5}]
@@ -380,12 +385,14 @@ w m2 0.3 [tx r5] $YR8 [rx 0] $YR8
 via 1 [rx 0] $YR8
 
 # OUTPUTS
-# Each output is one narrow line from its PMOS cascode up to its auto-zero switches, with short
-# legs to the devices on it: outp m2 at XP, outm m2 at XM then XMA. The resistor's outp end
-# joins XP on m3; its outm end climbs on m4 beside the trunks to the left end of YLM.
+# Each output is one narrow line from its PMOS cascode up to its bus between the auto-zero rows,
+# with short legs to the devices on it: outp m2 at XP then XPU, outm m2 at XM and up from the
+# short switch at XMU. The resistor's outp end joins XP on m3 past the CMFB gate; its outm end
+# climbs on m4 beside the trunks to the left end of YLM. The buses lie 1.9 um apart and each
+# spans only its own switches: less outp to outm.
 proc wo {layer x1 y1 x2 y2} {w $layer [dict get {m2 0.14 m3 0.3 m4 0.3} $layer] $x1 $y1 $x2 $y2}
 set YLP [expr {[top {XAZN_inap}] + 0.45}]
-set YLM [expr {[top {XAZN_inap}] + 1.55}]
+set YLM [expr {$YAZP - 0.6}]
 set YO [expr {[y [sd XMLPC 1]] + 1.0}]
 set YS [y [sd XMSHP 0]]
 set YHP [expr {$RB + 0.4}]
@@ -393,13 +400,16 @@ set YHM [expr {$RB - 0.6}]
 set YJM [expr {[top $N1] + 1.7}]
 set XP [x [sd XMSHP 0]]
 set XM [x [sd XMCAM 1]]
-set XMA [expr {[x [sd XAZN_$AZR 0]] - 0.575}]
+set XPU [bx XAZN_inap l]
+set XMU [x [sd XMSHN 1]]
 set XRM 8.6
 set XPA [x [sd XAZN_inbp 0]]
 # outp
 via 1 $XP $YS
-wo m2 $XP $YS $XP $YLP
-via 2 $XP $YLP
+wo m2 $XP $YS $XP $YJM
+wo m2 $XP $YJM $XPU $YJM
+wo m2 $XPU $YJM $XPU $YLP
+via 2 $XPU $YLP
 via 1 [x [sd XMLPC 1]] $YO
 wo m2 $XP $YO [x [sd XMLPC 1]] $YO
 lassign [sd XMCAP 1] sx sy
@@ -407,25 +417,24 @@ via 1 $sx $sy; wo m2 $XP $sy $sx $sy
 lassign [sd XMSHN 0] sx sy
 via 1 $sx $sy; wo m2 $XP $sy $sx $sy
 lassign [gp XMD1 0 1] px py
-via 1 $px $py; wo m2 $px $py $XP $py
+vs 1 3 $px $py; r m3 [expr {$px - 0.19}] [expr {$py - 0.17}] [expr {$px + 0.19}] $YHP
 r m2 [expr {$XP - 0.2}] [expr {[y [sd XMSHN 0]] - 0.07}] [expr {$XP + 0.3}] [expr {$YHP + 0.2}]
 up3 [rx 8] $YHP
 wo m3 [rx 8] $YHP $XP $YHP
 via 2 $XP $YHP
-lab outp m2 $XP [expr {$YJM + 2.0}]
+lab outp m2 $XPU [expr {$YJM + 1.0}]
 # outm
 via 1 [x [sd XMSHP 1]] $YS
 wo m2 [x [sd XMSHP 1]] $YS $XM $YS
-wo m2 $XM $YS $XM $YJM
-wo m2 $XM $YJM $XMA $YJM
-wo m2 $XMA $YJM $XMA $YLM
-via 2 $XMA $YLM
+wo m2 $XM $YS $XM [y [sd XMCAM 1]]
 via 1 [x [sd XMLMC 1]] $YO
 wo m2 $XM $YO [x [sd XMLMC 1]] $YO
 lassign [sd XMCAM 1] sx sy
 via 1 $sx $sy
 lassign [sd XMSHN 1] sx sy
 via 1 $sx $sy; wo m2 $XM $sy $sx $sy
+wo m2 $sx $sy $sx $YLM
+via 2 $sx $YLM
 lassign [gp XMD3 0 1] px py
 via 1 $px $py; wo m2 $XM $py $px $py
 vs 1 4 [rx 7] $YHM
@@ -433,7 +442,7 @@ wo m4 [rx 7] $YHM $XRM $YHM
 wo m4 $XRM $YHM $XRM $YLM
 wo m4 $XRM $YLM [x [sd XAZN_$AZL 0]] $YLM
 via 3 [x [sd XAZN_$AZL 0]] $YLM
-lab outm m2 $XM [expr {$YJM - 2.0}]
+lab outm m2 $XM [expr {$YS + 1.0}]
 
 # PAIR DRAINS TO THE NMOS CASCODES
 set YDP [expr {[y [sd XMCAP 0]] + 0.7}]
@@ -472,7 +481,7 @@ h1 [y [gp XMCAP 0 1]] [x [gp XMCAP 0 1]] [x [gp XMCAM 1 1]]
 lab vbc m1 [x [gp XMCAP 1 1]] [y [gp XMCAP 0 1]]
 
 # AUTO-ZERO SWITCHES
-# out side: switch strip 0 to outp (m3 YLP, 57.9) or outm (m3 YLM, 59.0); gate side: m1 links in each row
+# out side: switch strip 0 to outp (m3 YLP, 44.8) or outm (m3 YLM, 46.8); gate side: m1 links in each row
 # joined by m2, then m4 to the gate lines. phi_az and phi_az_b: m3 under the NMOS row and over
 # the PMOS row, joined by m2 in the right channel.
 set OUT {inap outm inam outp inbp outp inbm outm}
@@ -530,9 +539,10 @@ foreach g $AZ {
     lassign [gp XAZP_$g 0 1] px py; drop $px $py $YA3
     lassign [gp XDP_$g 0 1] px py; drop $px $py $YA4
 }
-# both output buses pass every switch, so each gate's link crosses both
-foreach yo [list $YLP $YLM] {wo m3 [x [sd XAZN_$AZL 0]] $yo [x [sd XAZP_$AZR 0]] $yo}
-w m3 0.42 $XP $YLP $XPA $YLP
+# each output bus from its leftmost to its rightmost switch
+wo m3 [x [sd XAZN_inbp 0]] $YLP [x [sd XAZP_inam 0]] $YLP
+wo m3 [x [sd XAZN_$AZL 0]] $YLM $XMU $YLM
+r m3 [expr {[x [sd XAZP_inap 0]] - 0.205}] [expr {$YLM - 0.205}] [expr {$XMU + 0.205}] [expr {$YLM + 0.205}]
 h3 $YA1 [x [gp XAZN_$AZL 0 -1]] $XPH
 h3 $YA4 [x [gp XDP_$AZL 0 1]] $XPH
 h3 $YA2 [x [gp XDN_$AZL 0 -1]] $XPHB
@@ -725,7 +735,7 @@ set YJ0 [expr {[lindex $RY 1] - 8.66 - 0.3 - 6.0}]
 set YH0 [expr {$YA4 + 0.95}]
 set YSV [expr {[y [ring XPB b]] - 0.2}]
 set XTR [expr {$TB(0) - 0.65}]
-set YTR 96.0
+set YTR [expr {$YH0 + 29.27}]
 set YE3 [expr {[lindex $RY 3] - 1.9}]
 for {set k 0} {$k < $NT} {incr k} {
     set wd $TW($k)
