@@ -388,8 +388,8 @@ via 1 [rx 0] $YR8
 # Each output is one narrow line from its PMOS cascode up to its bus between the auto-zero rows,
 # with short legs to the devices on it: outp m2 at XP then XPU, outm m2 at XM and up from the
 # short switch at XMU. The resistor's outp end joins XP on m3 past the CMFB gate; its outm end
-# climbs on m4 beside the trunks to the left end of YLM. The buses lie 1.9 um apart and each
-# spans only its own switches: less outp to outm.
+# climbs on m4 left of the dp and dm trunks into its bus. The buses lie 1.9 um apart, outp on m3
+# and outm on m4, and each spans only its own switches: less outp to outm.
 proc wo {layer x1 y1 x2 y2} {w $layer [dict get {m2 0.14 m3 0.3 m4 0.3} $layer] $x1 $y1 $x2 $y2}
 set YLP [expr {[top {XAZN_inap}] + 0.45}]
 set YLM [expr {$YAZP - 0.6}]
@@ -402,7 +402,7 @@ set XP [x [sd XMSHP 0]]
 set XM [x [sd XMCAM 1]]
 set XPU [bx XAZN_inap l]
 set XMU [x [sd XMSHN 1]]
-set XRM 8.6
+set XRM 6.4
 set XPA [x [sd XAZN_inbp 0]]
 # outp
 via 1 $XP $YS
@@ -412,7 +412,7 @@ wo m2 $XPU $YJM $XPU $YLP
 via 2 $XPU $YLP
 via 1 [x [sd XMLPC 1]] $YO
 wo m2 $XP $YO [x [sd XMLPC 1]] $YO
-lassign [sd XMCAP 1] sx sy
+lassign [sd XMCAP 1 -1.4] sx sy
 via 1 $sx $sy; wo m2 $XP $sy $sx $sy
 lassign [sd XMSHN 0] sx sy
 via 1 $sx $sy; wo m2 $XP $sy $sx $sy
@@ -426,22 +426,21 @@ lab outp m2 $XPU [expr {$YJM + 1.0}]
 # outm
 via 1 [x [sd XMSHP 1]] $YS
 wo m2 [x [sd XMSHP 1]] $YS $XM $YS
-wo m2 $XM $YS $XM [y [sd XMCAM 1]]
+wo m2 $XM $YS $XM [y [sd XMCAM 1 -1.4]]
 via 1 [x [sd XMLMC 1]] $YO
 wo m2 $XM $YO [x [sd XMLMC 1]] $YO
-lassign [sd XMCAM 1] sx sy
+lassign [sd XMCAM 1 -1.4] sx sy
 via 1 $sx $sy
 lassign [sd XMSHN 1] sx sy
 via 1 $sx $sy; wo m2 $XM $sy $sx $sy
 wo m2 $sx $sy $sx $YLM
-via 2 $sx $YLM
+vs 2 4 $sx $YLM
 lassign [gp XMD3 0 1] px py
 via 1 $px $py; wo m2 $XM $py $px $py
 vs 1 4 [rx 7] $YHM
 wo m4 [rx 7] $YHM $XRM $YHM
 wo m4 $XRM $YHM $XRM $YLM
 wo m4 $XRM $YLM [x [sd XAZN_$AZL 0]] $YLM
-via 3 [x [sd XAZN_$AZL 0]] $YLM
 lab outm m2 $XM [expr {$YS + 1.0}]
 
 # PAIR DRAINS TO THE NMOS CASCODES
@@ -481,7 +480,7 @@ h1 [y [gp XMCAP 0 1]] [x [gp XMCAP 0 1]] [x [gp XMCAM 1 1]]
 lab vbc m1 [x [gp XMCAP 1 1]] [y [gp XMCAP 0 1]]
 
 # AUTO-ZERO SWITCHES
-# out side: switch strip 0 to outp (m3 YLP, 44.8) or outm (m3 YLM, 46.8); gate side: m1 links in each row
+# out side: switch strip 0 to outp (m3 YLP, 44.8) or outm (m4 YLM, 46.8); gate side: m1 links in each row
 # joined by m2, then m4 to the gate lines. phi_az and phi_az_b: m3 under the NMOS row and over
 # the PMOS row, joined by m2 in the right channel.
 set OUT {inap outm inam outp inbp outp inbm outm}
@@ -516,10 +515,10 @@ foreach g $AZ {dict set XD $g [expr {([x [gp XAZP_$g 0 1]] + [x [gp XDP_$g 0 1]]
 foreach g $AZ {
     set yo [expr {[dict get $OUT $g] eq "outp" ? $YLP : $YLM}]
     lassign [sd XAZN_$g 0] sx sy
-    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
     lassign [sd XAZP_$g 0] sx sy
     set sy [expr {$sy - 0.4}]
-    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; via 2 $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
     foreach n [list XAZN_$g XDN_$g XDN_$g] k {1 0 1} {lc [x [sd $n $k]] $YQN}
     foreach n [list XAZP_$g XDP_$g XDP_$g] k {1 0 1} {lc [x [sd $n $k]] $YQP}
     h1 $YQN [x [sd XAZN_$g 1]] [x [sd XDN_$g 1]]
@@ -541,8 +540,8 @@ foreach g $AZ {
 }
 # each output bus from its leftmost to its rightmost switch
 wo m3 [x [sd XAZN_inbp 0]] $YLP [x [sd XAZP_inam 0]] $YLP
-wo m3 [x [sd XAZN_$AZL 0]] $YLM $XMU $YLM
-r m3 [expr {[x [sd XAZP_inap 0]] - 0.205}] [expr {$YLM - 0.205}] [expr {$XMU + 0.205}] [expr {$YLM + 0.205}]
+wo m4 [x [sd XAZN_$AZL 0]] $YLM $XMU $YLM
+r m4 [expr {[x [sd XAZP_inap 0]] - 0.25}] [expr {$YLM - 0.205}] [expr {$XMU + 0.25}] [expr {$YLM + 0.205}]
 h3 $YA1 [x [gp XAZN_$AZL 0 -1]] $XPH
 h3 $YA4 [x [gp XDP_$AZL 0 1]] $XPH
 h3 $YA2 [x [gp XDN_$AZL 0 -1]] $XPHB
