@@ -156,9 +156,10 @@ rowc $XN1 $YN1 b {XMD2 nfet_g5v0d10v5 {w 0.42 l 2} XMD1 nfet_g5v0d10v5 {w 0.42 l
 set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
 
 # GAIN RESISTOR
-# nine 160 um segments side by side
+# nine 155 um segments side by side
 set YR [expr {[top $PM] + 2.0}]
-dev XR res_high_po_0p35 {l 160 nx 9} 4.625 $YR 0 b
+set RLEN 155
+dev XR res_high_po_0p35 [list l $RLEN nx 9] 4.625 $YR 0 b
 
 # AUTO-ZERO SWITCHES
 # right over the output row; per gate: switch then dummy, in the order of the gate lines (left
@@ -363,8 +364,8 @@ lab vocm m3 [x [gp XMD2 0 1]] $YVO
 # hardly loads the outputs); up 0, down 1, up 2, down 7 to outm. Both ends face the centre.
 proc rx {k} {expr {4.625 + ($k - 4) * 0.83}}
 set RC [lindex [dict get $G(XR) pos] 1]
-set RB [expr {$RC - 81.0}]
-set RT [expr {$RC + 81.0}]
+set RB [expr {$RC - $RLEN / 2.0 - 1.0}]
+set RT [expr {$RC + $RLEN / 2.0 + 1.0}]
 # inner nodes named as in the schematic, for the benches' sidewall load
 foreach {a b yy nd} [list 6 5 $RB r2 5 4 $RT r3 4 3 $RB r4 0 1 $RT r6 1 2 $RB r7] {
     r m1 [expr {[rx $b] - 0.125}] [expr {$yy - 0.125}] [expr {[rx $a] + 0.125}] [expr {$yy + 0.125}]

@@ -80,6 +80,54 @@ at tt unless a corner is named.
   input nodes float, and the loose tolerance let their charge wander. Fix: `reltol=1e-4` for
   every simulation (`[spice] options`); the same run then decides cleanly.
 
+## Layout
+
+Figures are from the core extracted with capacitance by signoff (Magic) and simulated in the
+column benches at tt unless a corner is named.
+
+- **Gate lines on metal 5 over the other rows' plates.** The first cut ran each gate line
+  down over the other MIM rows, so inap to inam came to 14.2 fF against 10.5 fF for inbp to
+  inbm. The two pairs' dividers then differed, and the whole column tripped at -2.8 mV with
+  a 50 mV shift of 0.80 mV (limit 0.5 mV). Fix: the four gate lines run as a nine-track
+  metal-4 bundle in the array's central channel, with vss shields between them (3.2 and
+  3.4 fF). The shift fell to 0.45 mV.
+- **Partner gates' totals 5.5 fF apart.** The bundle made pair A's lines longer than pair
+  B's, and all of the difference was capacitance to the shields (inam 79.8 fF, inbm
+  74.3 fF). Fix: shielded trim lines on inbm and inbp, now within 0.25 fF. The column then
+  trips at +0.17 mV with a 50 mV shift of 0.15 mV, as on the schematic. The coupling report
+  checks this balance since (`gate_totals`).
+- **pix and the phase lines onto the held reset plate.** Metal 1 on the S1 switch's strips
+  put 0.18 fF from pix onto prst, and the dummy's gate had prst on both sides, so s1 and
+  s1_b coupled 0.16 and 0.06 fF. Fix: no metal 1 on those strips, pix and prst contacted at
+  opposite ends, no top gate contact on the dummy: 0.09 fF, and 0.071 against 0.055 fF.
+- **Output wiring 22 fF, extracted tau 54 to 58 ns.** The outputs ran about 100 um to the
+  auto-zero switches, and the resistor's return wire sat on r8, which swings with outm. Fix:
+  the return wire on r5 near the common mode, the auto-zero rows moved beside the output row,
+  each output bus only as long as its switches, the outm bus on metal 4. That gave 14 fF and
+  47, 51 and 41 ns at tt, ss_cold and ff_hot; about 5.6 fF of each output sits inside its
+  devices. The last step was in the circuit: resistor segments of 155 um instead of 160 um
+  (1.26 MOhm), for 45, 49 and 39 ns at 37.6, 40.1 and 35.3 dB. The wiring stays over its
+  10 fF budget (pending).
+- **A GDS written after Magic's full DRC check lost the resistor's implant layers**, so the
+  resistor extracted as res_generic_po and LVS failed. The script writes the GDS without
+  running DRC; signoff runs DRC on it.
+- **MIM dummy strips at a 1.2 um gap broke capm.11** (MIM to unrelated metal 3). They sit at
+  1.6 um. A via4 on a MIM top plate replaced the unit's contact array, so via4s sit off the
+  capacitors.
+- **LVS refused sources fed only through the well or substrate** (the CMFB-driven loads, the
+  CMFB's devices and tails). They are joined in metal, with a vss trunk.
+- **Pair dummies with their gates on vss were not dropped by LVS.** Each dummy's gate is tied
+  to its own strips, so it is fully shorted and LVS drops it.
+- **The gain bench found no operating point on the first extraction.** The sidewall load
+  names the resistor's inner nodes, which the extraction had left unnamed. They carry the
+  labels xpreamp_r1 to r8 in the layout.
+- **The coupling report counted each MIM unit's plate fringe as wiring** (18.3 fF from each
+  gate to its own bottom plates). Magic extracts it as a parasitic beside the device. The
+  report leaves each gate's own units out of the wiring budgets and compares the signal and
+  ramp units' fringes instead.
+- **`signoff extract` deletes the extracted netlist when LVS fails**, so a stale report can
+  follow a failed extraction. `make pex` runs the extraction first and stops on its failure.
+
 ## Sequencer and benches
 
 - **The first conversions after the operating point tripped up to 1.2 mV away from the
