@@ -75,24 +75,26 @@ BLOCK_DECKS := build/crossings/decks/latch_tran.sp build/crossings/decks/lshift_
 
 .PHONY: mc corners crossings
 
-# The trip bench at tt and pix 0.7 V, one run for each fixed seed. The summary is written
-# even when a row misses, and the target still fails then.
+# The trip bench at tt and pix 0.7 V on the schematic, one run for each fixed seed. The
+# summary is written even when a row misses, and the target still fails then.
 mc: all
 	@mkdir -p build/mc
-	signoff sim signoff/kokcolumncds.toml trip --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc/run > build/mc/sim.log 2>&1; \
+	signoff sim signoff/kokcolumncds.toml trip --schematic --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc/run > build/mc/sim.log 2>&1; \
 	status=$$?; cat build/mc/sim.log; \
 	python3 benches/mismatch.py --samples $(MC_SAMPLES) build/mc/run/spec/trip build/mc/trip.csv doc/trip_histogram.png > build/mc/summary.txt && \
 	cat build/mc/summary.txt && exit $$status
 
-corners: all
+# As in CI, with the core extracted from its layout.
+corners: all layout
 	signoff sim signoff/kokcolumncds.toml $(BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out build/corners
 
-# Block benches first, then the column's at pix 0.7 V; the second runs even when the first misses a row.
+# On the schematic. Block benches first, then the column's at pix 0.7 V; the second runs
+# even when the first misses a row.
 crossings: all $(BLOCK_DECKS)
-	signoff sim runs/crossings.toml gain loops startup latch_tran lshift_tran --corner $(CROSSINGS) \
+	signoff sim runs/crossings.toml gain loops startup latch_tran lshift_tran --schematic --corner $(CROSSINGS) \
 	  --samples 0 -j $(CORES) --out build/crossings/blocks; \
 	status=$$?; \
-	signoff sim runs/crossings.toml decide column --corner $(CROSSINGS) --at pix=0.7 \
+	signoff sim runs/crossings.toml decide column --schematic --corner $(CROSSINGS) --at pix=0.7 \
 	  --samples 0 -j $(CORES) --out build/crossings/pixel && exit $$status
 
 # The block decks name their own kit section, temperature and supplies for a run by hand.
@@ -103,26 +105,35 @@ build/crossings/decks/%.sp: tests/blocks/%.sp
 	@grep -q '^\.param avdd={vdd}' $@ || { echo "$<: no '.param avdd=... dvdd=...' line to replace"; rm -f $@; exit 1; }
 
 # WHOLE-COLUMN SPECIAL CASES
-# No CI rows: each target runs its benches through benches/column_runs.toml into its own
+# No CI rows: each target runs its benches through runs/column_runs.toml into its own
 # folder under build/runs, and doc/column_runs.md records the results. A missed row does not
-# stop the target, so that the record is complete.
-RUNS := benches/column_runs.toml
+# stop the target, so that the record is complete. The benches probe the sampler's plates by
+# their schematic names, so they run on the schematic.
+RUNS := runs/column_runs.toml
 RUN_CORNERS := tt,ss_cold,ff_hot
+RUN_FLAGS := --schematic -j 2
 
 .PHONY: backtoback outofrange column1024
 
 backtoback: netlists copies rtl
-	-signoff sim $(RUNS) backtoback --corner $(RUN_CORNERS) -j 2 --out build/runs/backtoback
+	-signoff sim $(RUNS) backtoback --corner $(RUN_CORNERS) $(RUN_FLAGS) --out build/runs/backtoback
 
 outofrange: netlists copies rtl
-	-signoff sim $(RUNS) outofrange --corner $(RUN_CORNERS) -j 2 --out build/runs/outofrange
+	-signoff sim $(RUNS) outofrange --corner $(RUN_CORNERS) $(RUN_FLAGS) --out build/runs/outofrange
 
-# The full conversion runs about ten minutes, once at gmin 1e-15 and once at the default.
+# The full conversion takes about 25 minutes at reltol 1e-6, once at gmin 1e-15 and once at
+# the default. At the default gmin the held plate drifts by about 3 mV, which no device does,
+# so that comparison is printed for the record and does not fail the target.
+HOLD_LONG := build/runs/column1024/spec/column1024/ff_hot_hold_gmin
+HOLD_WINDOW := build/runs/window32/spec/window32/ff_hot_hold_gmin
+
 column1024: netlists copies rtl build/rtl/column_logic_1024.vvp
-	-signoff sim $(RUNS) window32 --corner ff_hot -j 2 --out build/runs/window32
-	-signoff sim $(RUNS) column1024 --corner ff_hot -j 2 --out build/runs/column1024
-	for gmin in 1e-15 0; do echo "== gmin $$gmin"; python3 benches/column_runs.py compare \
-	  build/runs/column1024/spec/column1024/ff_hot_hold_gmin_$$gmin build/runs/window32/spec/window32/ff_hot_hold_gmin_$$gmin; done
+	-signoff sim $(RUNS) window32 --corner ff_hot $(RUN_FLAGS) --out build/runs/window32
+	-signoff sim $(RUNS) column1024 --corner ff_hot $(RUN_FLAGS) --out build/runs/column1024
+	@echo "== default gmin"
+	-python3 benches/column_runs.py compare $(HOLD_LONG)_0 $(HOLD_WINDOW)_0
+	@echo "== gmin 1e-15"
+	python3 benches/column_runs.py compare $(HOLD_LONG)_1e-15 $(HOLD_WINDOW)_1e-15
 
 build/rtl/column_logic_1024.vvp: benches/column_logic.sv rtl/seq.sv
 	@mkdir -p build/rtl

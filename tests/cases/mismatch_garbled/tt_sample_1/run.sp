@@ -1,0 +1,3 @@
+* trip
+.option seed=1 reltol=1e-4
+.temp 27

@@ -1,0 +1,3 @@
+* trip
+.option seed=4 reltol=1e-4
+.temp 27

@@ -1,0 +1,2 @@
+* trip
+.option reltol=1e-4

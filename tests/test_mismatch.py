@@ -1,0 +1,124 @@
+"""benches/mismatch.py on trip-bench sample folders with known figures.
+
+The cases in tests/cases/mismatch_* are written by `python3 tests/test_mismatch.py`.
+"""
+import csv
+import statistics
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).parent
+CASES = HERE / "cases"
+sys.path.insert(0, str(HERE.parent / "benches"))
+import mismatch  # noqa: E402
+
+# seed: (trip_mv, shift50_mv); the folders' numbers differ from the seeds on purpose
+GOOD = {3: (0.5, 0.2), 1: (-0.3, -0.9), 4: (1.1, 0.4), 2: (0.1, 0.6)}
+
+
+def post_log(trip, shift):
+    return f"trip_mv = {trip}\nshift50_mv = {shift}\nshift100_mv = {2 * shift}\n"
+
+
+def write_sample(folder, seed, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"* trip\n.option seed={seed} reltol=1e-4\n.temp 27\n")
+    (folder / "post.log").write_text(text)
+
+
+def write_cases():
+    for number, (seed, (trip, shift)) in enumerate(GOOD.items(), start=1):
+        write_sample(CASES / "mismatch_good" / f"tt_sample_{number}", seed, post_log(trip, shift))
+    write_sample(CASES / "mismatch_garbled" / "tt_sample_1", 1, post_log(0.2, 0.1))
+    write_sample(CASES / "mismatch_garbled" / "tt_sample_2", 2, "trip_mv = 0.31\nshift50_mv = 0.4x1\n")
+    write_sample(CASES / "mismatch_nan" / "tt_sample_1", 1, post_log(0.2, 0.1))
+    write_sample(CASES / "mismatch_nan" / "tt_sample_2", 2, post_log("nan", 0.1))
+    write_sample(CASES / "mismatch_twin" / "tt_sample_1", 1, post_log(0.2, 0.1))
+    write_sample(CASES / "mismatch_twin" / "tt_sample_2", 1, post_log(0.3, 0.2))
+    write_sample(CASES / "mismatch_noseed" / "tt_sample_1", 1, post_log(0.2, 0.1))
+    (CASES / "mismatch_noseed" / "tt_sample_1" / "run.sp").write_text("* trip\n.option reltol=1e-4\n")
+    write_sample(CASES / "mismatch_noseed" / "tt_sample_2", 2, post_log(0.3, 0.2))
+    write_sample(CASES / "mismatch_missing" / "tt_sample_1", 1, post_log(0.2, 0.1))
+    write_sample(CASES / "mismatch_missing" / "tt_sample_2", 2, "staircase.py: q never went high in the window: the trip lies above it\n")
+
+
+def run(folder, samples, tmp_path):
+    return mismatch.main(["mismatch.py", "--samples", str(samples), str(CASES / folder), str(tmp_path / "trip.csv"), str(tmp_path / "trip.png")])
+
+
+def test_known_answer():
+    found = mismatch.read_run(CASES / "mismatch_good", 4)
+    assert [seed for seed, _ in found] == [1, 2, 3, 4]
+    trip = mismatch.summary(found, "trip_mv")
+    assert trip["mean"] == pytest.approx(0.35, abs=1e-9)
+    assert trip["sigma"] == pytest.approx(0.597216, abs=1e-5)
+    assert (trip["worst"], trip["worst_seed"]) == (1.1, 4)
+    shift = mismatch.summary(found, "shift50_mv", centre=0.0)
+    assert shift["mean"] == pytest.approx(0.075, abs=1e-9)
+    assert shift["sigma"] == pytest.approx(0.670199, abs=1e-5)
+    assert (shift["low"], shift["high"]) == pytest.approx((0.075 - 3 * 0.670199, 0.075 + 3 * 0.670199), abs=1e-4)
+    assert (shift["worst"], shift["worst_seed"]) == (-0.9, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    found = [(1, {"trip_mv": 0.0, "shift50_mv": 0.3}), (2, {"trip_mv": 2.0, "shift50_mv": -1.2}),
+             (3, {"trip_mv": 0.4, "shift50_mv": 1.1})][::order]
+    shift = mismatch.summary(found, "shift50_mv", centre=0.0)
+    assert (shift["worst"], shift["worst_seed"]) == (-1.2, 2)
+    trip = mismatch.summary(found, "trip_mv")
+    assert (trip["worst"], trip["worst_seed"]) == (2.0, 2)
+
+
+def test_worst_about_the_mean_not_zero():
+    # Far from zero but near the mean, against near zero but far below the mean.
+    found = [(1, {"trip_mv": 5.0, "shift50_mv": 0}), (2, {"trip_mv": 5.2, "shift50_mv": 0}),
+             (3, {"trip_mv": 4.8, "shift50_mv": 0}), (4, {"trip_mv": 1.0, "shift50_mv": 0})]
+    assert mismatch.summary(found, "trip_mv")["worst_seed"] == 4
+    assert mismatch.summary(found[::-1], "trip_mv")["worst_seed"] == 4
+
+
+def test_table_by_seed(tmp_path):
+    found = mismatch.read_run(CASES / "mismatch_good", 4)
+    mismatch.write_table(found, tmp_path / "trip.csv")
+    with open(tmp_path / "trip.csv") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["seed", "trip_mv", "shift50_mv"]
+    assert [(int(seed), float(trip), float(shift)) for seed, trip, shift in rows[1:]] == [
+        (seed, *GOOD[seed]) for seed in sorted(GOOD)]
+
+
+def test_whole_record(tmp_path, capsys):
+    pytest.importorskip("matplotlib")
+    assert run("mismatch_good", 4, tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trip_mv_sigma"]) == pytest.approx(statistics.stdev(trip for trip, _ in GOOD.values()), abs=1e-5)
+    assert printed["shift50_mv_worst_seed"] == "1"
+    assert (tmp_path / "trip.png").stat().st_size > 1000
+
+
+def test_garbled_figure_fails(tmp_path):
+    assert run("mismatch_garbled", 2, tmp_path) == 1
+    assert run("mismatch_nan", 2, tmp_path) == 1
+    assert not (tmp_path / "trip.csv").exists()
+
+
+def test_missing_figure_fails(tmp_path, capsys):
+    assert run("mismatch_missing", 2, tmp_path) == 1
+    assert "gives no trip_mv, shift50_mv" in capsys.readouterr().err
+
+
+def test_seed_garbled_fails(tmp_path):
+    assert run("mismatch_twin", 2, tmp_path) == 1
+    assert run("mismatch_noseed", 2, tmp_path) == 1
+
+
+def test_missing_sample_fails(tmp_path):
+    assert run("mismatch_good", 5, tmp_path) == 1
+    assert run("mismatch_absent", 4, tmp_path) == 1
+
+
+if __name__ == "__main__":
+    write_cases()

@@ -20,45 +20,18 @@ differences cancels the pixel's offset before the latch.
 The preamplifier and switches are g5v0d10v5 devices at AVDD 3.0 to 3.6 V; the latch and
 logic are 1.8 V devices at DVDD 1.62 to 1.98 V. Every block is an xschem leaf cell in
 `xschem/`, with the hand-written levels `spice/core.spice` (preamp, CMFB, sampler) and
-`spice/column.spice` (core, latch, bias, level shifters) above them.
+`spice/column.spice` (core, latch, bias, level shifters) above them. The core is drawn
+(`layout/core.tcl`) and every column bench simulates its extraction.
 
 ## Results
 
-Every figure comes from the schematic (the xschem netlists with junction areas, and the
-estimated wire loads in `spice/core.spice` and `spice/column.spice`); no layout exists yet,
-so the rows that name an extracted core are met on the schematic only. All of them were
-made by one run of `signoff run signoff/kokcolumncds.toml` inside `.ci/run` on a fresh
-clone, on 8 cores. Corners: tt 3.3 V / 1.8 V / 27 C; ss_cold 3.0 V / 1.62 V / -40 C with
-passives high; ff_hot 3.6 V / 1.98 V / 85 C with passives low.
+RESULTS_INTRO
 
-| row | limit | result | worst at | bench |
-|---|---|---|---|---|
-| wrong decisions at 1 mV overdrive, 100 ns strobe | 0 | 0 (9 runs, 120 strobes each) | every corner, pix 0.7, 1.2, 1.7 V | `decide` |
-| trip shift for 50 mV pixel offset | +-0.5 mV | 0.05 mV | tt | `trip` |
-| trip shift for 50 mV, mean +- 3 sigma, 30 seeds | +-2 mV | -0.66 to +0.74 mV | tt | `trip` |
-| trip sigma after auto-zero, 30 seeds, pix 0.7 V | 1 mV | 0.64 mV | tt | `trip` |
-| preamp DC gain, latch load | >= 34 dB | 36.1 to 40.6 dB | ff_hot | `gain` |
-| input-referred noise 1 Hz to 1 GHz, 85 C (.noise estimate) | 800 uV | 239 to 274 uV | ff_hot | `noise` |
-| power, whole column over one conversion | 150 uW | 121.9 uW | tt | `power` |
-| code error, ten levels x two offsets | +-1 LSB | 0 LSB in all 20 runs | tt | `column` |
-| code error, three levels x two offsets | +-1 LSB | 0 LSB in all 18 runs | every corner | `column` |
-| CMFB phase margin | >= 45 deg | 51.1 to 73.9 deg | ff_hot | `loops` |
-| auto-zero loop phase margin | >= 45 deg | 90.1 to 95.0 deg | ff_hot | `loops` |
-| start-up from a 1 us supply ramp | 5 us | 1.5 to 2.2 us | ss_cold | `startup` |
-| sequencer bench failures | 0 | 0 of 44,279 checks | Icarus | `seq_bench` |
-| stretch: trip shift for 100 mV | +-1 mV | 0.05 mV | tt | `trip` |
-| stretch: noise at 27 C | 500 uV | 213 to 242 uV | ff_hot | `noise` |
+| row | limit | result | worst at | netlist | bench |
+|---|---|---|---|---|---|
+RESULTS_TABLE
 
-Other figures of the same run: output time constant 32 to 44 ns (`gain`), latch decision
-1.5 to 3.2 ns after the strobe at 1 mV overdrive (`decide`), conversion gain 1.000 at
-pix 0.7 V (`column`), latch inputs between 0.44 V and 1.34 V over the preamp's saturated
-swing (`column`, limits 0.2 V and DVDD - 0.2 V). The power figure includes the five level
-shifters and the 5 uA reference current, which the specification's budget leaves out.
-
-Not built yet, and listed in `signoff/pending`: the drawn and extracted core, the model
-(`model_agreement` rows), the sequencer's OpenROAD flow (`sequencer_route`, `_setup`,
-`_hold`), the planted faults, `make corners` and `make mc`, the range crossings, the full
-1024-step run and a datasheet. `.ci/run` took 745 to 904 s (12 to 15 minutes) on 8 cores over its last three runs, which gave the same figures.
+RESULTS_AFTER
 
 ## Use
 
@@ -66,14 +39,25 @@ Two commands set up and run everything on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole column at tt, 27 C: ten pixel levels, with and without 50 mV of pixel offset, each a run of auto-zero, sampling and a 32-step ramp window through the sequencer in Icarus |
-| `make test` | what `.ci/run` calls: the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make typ` | the whole column at tt, 27 C, on the extracted core: ten pixel levels, with and without 50 mV of pixel offset, each a run of auto-zero, sampling and a 32-step ramp window through the sequencer in Icarus |
+| `make test` | what `.ci/run` calls: the unit tests, `signoff run` on each configuration in `signoff/`, the coupling report of the drawn core, then the pending list |
 
 The project needs `signoff`, the sign-off command installed on this machine. It is the
 project's sign-off, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`. It also needs ngspice 45 with XSPICE
-d_cosim, Icarus Verilog, xschem and the sky130A kit in `$PDK_ROOT`, all on this machine;
-`.ci/run` installs pytest and numpy from PyPI.
+d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A kit in `$PDK_ROOT`, all on
+this machine; `.ci/run` installs pytest and numpy from PyPI, and `make mc` needs matplotlib
+from PyPI for its histogram.
+
+Other targets, each recorded where the table says:
+
+| target | what it does | record |
+|---|---|---|
+| `make layout`, `make pex`, `make png` | draws the core, extracts it and prints its coupling report and gain, renders `doc/core_layout.png` | below |
+| `make mc` | `trip` at tt with 200 fixed seeds on the schematic, histogram in `doc/trip_histogram.png` | `doc/runs.md` |
+| `make corners` | every bench at the three corners without mismatch, the same figures as CI's | not run apart from CI |
+| `make crossings` | block benches, `decide` and `column` at the crossings of the specification's ranges | `doc/runs.md` |
+| `make backtoback`, `make outofrange`, `make column1024` | bright then dark conversion, pixel beyond its range, the full 1024-step conversion | `doc/column_runs.md` |
 
 ## Ports
 
@@ -102,20 +86,51 @@ d_cosim, Icarus Verilog, xschem and the sky130A kit in `$PDK_ROOT`, all on this 
 The sequencer registers the ramp counter at each rising edge of en, tests the synchronised
 q as a level four cycles later, and commits the first count that saw q high. A window with
 no decision gives 1023 and the overrange flag. In reset the sequencer holds phi_az and phi1
-high, so the column auto-zeroes while it waits. After power-up, hold the sequencer in reset
-for 4 us before the first conversion: the gates' common mode settles with a time constant
-of about 0.4 us in auto-zero. In a bench whose operating point was taken outside auto-zero,
-the first three conversions tripped up to 1.2 mV off. Only the 4 us hold was simulated,
-not a supply ramp followed by conversions.
+high, so the column auto-zeroes while it waits.
+
+After power-up, hold the sequencer in reset for 4 us, counted from the start of the supply
+ramp, before the first conversion: the gates' common mode settles with a time constant of
+about 0.4 us in auto-zero. POWERUP_SENTENCE With no reference current the bias block
+leaves the tails and loads off: at tt the tails' gate line sits at 11 mV, vbp at 3.21 V,
+the outputs at 1.39 V, and every node that `startup` watches stays between 0 V and 3.23 V
+(`startup`, schematic, the run of this README's table).
+
+## Drawn core
+
+![core layout](doc/core_layout.png)
+
+`layout/core.tcl` places the kit's own device generators in Magic and wires them by
+coordinates. The strip is 48.4 um wide and 196.3 um high, set by the nine 155 um resistor
+segments on the left. Bottom to top: the tails (ABBA), the PMOS loads (ABBA) with the
+CMFB-driven devices either side, the load and input cascodes with the CMFB's sense devices
+in the output row, the auto-zero switches and their dummies right above it, the tail
+cascodes and CMFB tails, the two input pairs (each one row of dummy A B B A A B B A A B B A
+dummy), the reset-plate switches, and the 2 x 4 MIM array with its capm dummy strips left
+and right:
+
+| row | left | right |
+|---|---|---|
+| 4 (top) | CA3, signal plate | CA4, ramp plate |
+| 3 | CA1, vref | CA2, vref |
+| 2 | CB1, vref | CB2, vref |
+| 1 | CB3, held reset plate | CB4, vref |
+
+The reset unit sits only beside units on vref. The four gate lines run down the array's
+central channel as one metal-4 bundle with vss shields between them, and shielded trim
+lines make each gate's total capacitance equal to its partner's. `make pex` prints the
+wiring onto the floating nodes against the plan's layout budgets (`layout/coupling.py`);
+COUPLING_SENTENCE
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: preamp, cmfb, sampler, latch, bias, lshift |
-| `spice/` | core and column levels |
+| `spice/` | core and column levels, and the gain resistor's sidewall load |
+| `layout/` | the core's Magic script, its coupling report and its picture script |
 | `rtl/` | the phase sequencer |
 | `benches/` | ngspice decks, the d_cosim wrapper with its bench counter, and the post scripts that turn a run into figures |
-| `signoff/` | the configuration, the locked limits (an equal copy) and the pending list |
-| `tests/` | unit tests of the post scripts, the sequencer's Icarus bench, block benches of the latch and level shifter |
-| `docs/` | review table and design failures |
+| `signoff/` | the two configurations, the locked limits (equal copies) and the pending list |
+| `runs/` | the configuration of the range crossings, outside CI |
+| `tests/` | unit tests of the post scripts, cases, planted faults, the sequencer's Icarus bench, block benches of the latch and level shifter |
+| `doc/` | review table, design failures, the records of runs outside CI, plots |

@@ -152,6 +152,25 @@ column benches at tt unless a corner is named.
   run finished with the right code, but the error voids it. Fix: a 0.25 ns maximum step in
   the column bench (42 s a run instead of 25 s), which cleared that run. It lowers the rate
   of rejected steps and does not remove the hazard: a later change can bring it back.
+- **The full 1024-step conversion tripped 10 LSB late at reltol 1e-4** (ff_hot, pix 0.7 V,
+  gmin 1e-15). The preamp's own trip agreed with the 32-step window within 0.15 mV; the
+  error sat at the latch's AC-coupled inputs, which are reset only in auto-zero and take a
+  kick at every strobe, about a thousand of them before the trip. Their offset at the
+  preamp's balance fell from 56.5 to 7.9 to 0.17 mV as reltol went from 1e-4 to 1e-5 to 1e-6,
+  while the window's trip stayed put, so it is solver error summed over the kicks. Fix: the
+  hold benches run at reltol 1e-6 (24 min for the full conversion), and the record holds
+  there: code 1001 for 1001, trip 0.10 mV from the window's. At ngspice's default gmin the
+  held plate drifts +3.2 mV and the code is 3 LSB late, the artefact the review expected.
+- **A PULSE source with a zero width takes ngspice's default width.** The hold benches'
+  staircase stuck 0.73 mV high and gave code 16. They build the sawtooth as a repeating PWL.
+- **`meas find par('...')` is refused** in the power-up deck. The value is computed with
+  `let` first.
+- **The 32-step window of the hold benches stopped with "time reversal" at ff_hot.** Those
+  decks put a breakpoint on every clock edge (a repeating PWL on no load), so ngspice never
+  steps across one.
+- **Inner nodes change their names on the extracted core** (`xsampler_prst` for
+  `xsampler.prst` in a control block). The back-to-back, out-of-range and hold benches read
+  the sampler's plates, so their make targets run on the schematic (`--schematic`).
 - **One strobe disagreed at ff_hot.** On the 0.05 mV staircase q went high one step early
   and low again at the next, in every ff_hot decide run; the trip measure refused the run.
   The latch's resolution there is about 0.05 mV of ramp (0.4 mV at its inputs). Fix: the
