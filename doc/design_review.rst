@@ -33,7 +33,9 @@ run; each says whether it comes from the schematic or the extracted core.
      - Binding rows missed
      - Count registered at each en edge, q tested as a level, SR cleared in phi_az,
        overrange gives 1023 and a flag.
-     - ``seq_bench`` (Icarus) and the whole-column back-to-back run in ``doc/column_runs.md``.
+     - ``seq_bench`` (Icarus, met) and ``make backtoback`` (``doc/column_runs.md``): bright
+       then dark conversion, both codes exact at every corner, q cleared by the second
+       auto-zero; schematic.
    * - D4
      - The noise figure is an artefact of the method (integration band, negative switch
        noise, gmin-biased gates).
@@ -52,7 +54,8 @@ run; each says whether it comes from the schematic or the extracted core.
      - Latch inputs leave their window while the preamp is saturated.
      - Binding rows missed
      - Coupling ratio and vcm2 chosen for the window; long reset switches.
-     - ``column`` prints the latch inputs' extremes; the out-of-range and 1024-step runs in
+     - ``column`` prints the latch inputs' extremes. ``make outofrange`` (pix 0.6 and 1.8 V)
+       and ``make column1024`` keep the inputs at least 0.34 V from either rail; schematic,
        ``doc/column_runs.md``.
    * - D7
      - Each pair works at large signal under pixel offset, so a gm-at-balance model fails.
@@ -92,7 +95,9 @@ run; each says whether it comes from the schematic or the extracted core.
      - ``prst`` a protected node; the rst unit only beside static-bottomed units; budgets for
        every protected node.
      - ``layout/coupling.py`` on the extracted core (``make pex`` and ``make test``), with
-       its tests; the extracted ``trip`` and ``column`` rows.
+       its tests; the extracted ``trip`` and ``column`` rows. prst's budgets and the
+       systematic total (0.85 mV) are met; four other budgets miss and stand in
+       ``signoff/pending``.
    * - E2
      - A separate block deck cannot share the trip deck's mismatch draw.
      - Model row missed
@@ -104,16 +109,19 @@ run; each says whether it comes from the schematic or the extracted core.
      - Budget missed, binding row at risk
      - The sidewall term is an explicit estimated load (``spice/sidewall.spice``) in every
        bench; the preamp was mended for it (``doc/failures.md``).
-     - ``gain`` prints ``tau_ns``; the one run with the kit's libs.tech/ngspice resistor model
-       is in ``doc/failures.md``; ``decide`` at every corner.
+     - ``gain`` prints ``tau_ns``: 44.9, 48.7 and 39.4 ns extracted at tt, ss_cold and ff_hot.
+       The one run with the kit's libs.tech/ngspice resistor model is in
+       ``doc/failures.md``; ``decide`` at every corner.
    * - E4
      - A ring of full dummy units does not fit the strip.
      - Layout rule broken
      - A 2 x 4 array with narrow capm dummy strips.
-     - DRC of the drawn core (``signoff run signoff/core.toml``); width and height in the
-       README.
+     - DRC of the drawn core (``signoff run signoff/core.toml``), clean; the strip is 48.4 by
+       196.3 um.
    * - E5
      - ngspice's default gmin drifts the held plate by +3 mV over a 1024-step hold.
      - Run would judge the simulator
      - Long holds run with gmin = 1e-15.
-     - ``make column1024``, once at each gmin, in ``doc/column_runs.md``.
+     - ``make column1024`` (``doc/column_runs.md``), schematic at ff_hot: at gmin 1e-15 the
+       full conversion trips 0.10 mV from the 32-step window (limit 0.2 mV), once ngspice's
+       reltol is 1e-6 as well; at the default gmin the held plate drifts +3.2 mV.

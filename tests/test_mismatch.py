@@ -91,7 +91,6 @@ def test_table_by_seed(tmp_path):
 
 
 def test_whole_record(tmp_path, capsys):
-    pytest.importorskip("matplotlib")
     assert run("mismatch_good", 4, tmp_path) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["trip_mv_sigma"]) == pytest.approx(statistics.stdev(trip for trip, _ in GOOD.values()), abs=1e-5)

@@ -3,7 +3,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param avdd=3.3 dvdd=1.8 vocm=1.9 vcm2=0.8
-* differential at outp/outm for 1 mV at the preamp input, about 7 mV at the latch inputs
+* differential at outp/outm for 1 mV at the preamp input, about 4 to 6 mV at the latch inputs
 .param diff=0.02
 .param high={avdd-0.2} low=0.6 dp={vocm+diff/2} dm={vocm-diff/2}
 
