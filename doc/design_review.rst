@@ -27,7 +27,8 @@ run; each says whether it comes from the schematic or the extracted core.
      - Binding row missed
      - Output time constant at most 50 ns in circuit, gain bounded above by the resistor
        across the outputs.
-     - ``decide`` at every corner, ``gain`` prints ``tau_ns``. See E3 for the extracted tau.
+     - ``decide`` at every corner on the extracted core: no wrong decision; ``gain`` prints
+       ``tau_ns`` (E3).
    * - D3
      - Code capture one step late; q never cleared between conversions.
      - Binding rows missed
@@ -97,7 +98,8 @@ run; each says whether it comes from the schematic or the extracted core.
      - ``layout/coupling.py`` on the extracted core (``make pex`` and ``make test``), with
        its tests; the extracted ``trip`` and ``column`` rows. prst's budgets and the
        systematic total (0.85 mV) are met; four other budgets miss and stand in
-       ``signoff/pending``.
+       ``signoff/pending``. The extracted column trips 0.1 to 0.7 mV late, so 21 of its 34
+       runs latch one code high, inside the rows' +-1 LSB.
    * - E2
      - A separate block deck cannot share the trip deck's mismatch draw.
      - Model row missed

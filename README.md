@@ -25,13 +25,69 @@ logic are 1.8 V devices at DVDD 1.62 to 1.98 V. Every block is an xschem leaf ce
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit `c31da58`
+(later commits changed documents and tests only), on 8 cores that a mismatch record shared.
+The core (preamp, CMFB, sampler) is its drawn layout, extracted with capacitance by
+`signoff`; the bias, latch, level shifters and the NOR gate stay schematics with junction
+areas; every bench that loads the preamp outputs carries the gain resistor's sidewall as an
+estimated load (`spice/sidewall.spice`). `loops` is the one exception: its breaks sit
+inside the core, so it wires the core's three cells from their schematics, with estimated
+wire loads. Corners: tt 3.3 V / 1.8 V / 27 C; ss_cold 3.0 V / 1.62 V / -40 C with passives
+high; ff_hot 3.6 V / 1.98 V / 85 C with passives low. Mismatch rows use 30 fixed seeds at tt.
 
 | row | limit | result | worst at | netlist | bench |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| 1 mV decisions within one 100 ns strobe | 0 wrong | 0 (9 runs, 120 strobes each) | every corner, pix 0.7, 1.2, 1.7 V | extracted | `decide` |
+| trip shift for 50 mV pixel offset | +-0.5 mV | 0.15 mV | tt | extracted | `trip` |
+| trip shift for 50 mV, mean +- 3 sigma | +-2 mV | -0.72 to +0.92 mV | tt, 30 seeds | extracted | `trip` |
+| trip sigma after auto-zero, pix 0.7 V | 1 mV | 0.79 mV | tt, 30 seeds | extracted | `trip` |
+| preamp DC gain, latch load | >= 34 dB | 35.3 to 40.1 dB | ff_hot | extracted | `gain` |
+| core DC gain (the core's own configuration) | >= 34 dB | 35.3 to 40.1 dB | ff_hot | extracted | `gain` |
+| input-referred noise 1 Hz to 1 GHz, 85 C (a .noise estimate) | 800 uV | 191 to 223 uV | ff_hot | extracted | `noise` |
+| power, whole column over one conversion | 150 uW | 122.0 uW | tt | extracted | `power` |
+| code error, ten levels x two offsets | +-1 LSB | 0 to +1 LSB (+1 in 13 of 20 runs) | tt | extracted | `column` |
+| code error, three levels x two offsets | +-1 LSB | 0 to +1 LSB | every corner | extracted | `column` |
+| CMFB phase margin | >= 45 deg | 70.9 to 90.1 deg | ff_hot | schematic | `loops` |
+| auto-zero loop phase margin | >= 45 deg | 88.2 to 92.9 deg | ff_hot | schematic | `loops` |
+| start-up from a 1 us supply ramp | 5 us | 1.4 to 3.0 us | ss_cold | extracted | `startup` |
+| power-up, 4 us reset, then one conversion (own row) | +-1 LSB | 0 LSB | every corner | extracted | `powerup` |
+| sequencer bench failures | 0 | 0 | Icarus | RTL | `seq_bench` |
+| stretch: trip shift for 100 mV | +-1 mV | 0.30 mV | tt | extracted | `trip` |
+| stretch: noise at 27 C | 500 uV | 167 to 194 uV | ff_hot | extracted | `noise` |
+| model agreement, sequencer route and slack | | not built (pending) | | | |
 
-RESULTS_AFTER
+Other figures of the same run: output time constant 44.9, 48.7 and 39.4 ns at tt, ss_cold
+and ff_hot (`gain`, budget 50 ns); latch decision 2.1 to 5.5 ns after the strobe at 1 mV
+overdrive (`decide`); conversion gain 1.000 to 1.005 (`column`); latch inputs between 0.46 V
+and 1.30 V over the preamp's saturated swing (`column`, limits 0.2 V and DVDD - 0.2 V). The
+power figure includes the five level shifters and the 5 uA reference current, which the
+specification's budget leaves out. The core's own configuration (`signoff/core.toml`) signs
+off: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, `core_gain`
+met at the three corners, and its planted layout fault caught.
+
+On the extracted core the column trips 0.1 to 0.7 mV late, ramp-referred (`decide`'s
+static trip at tt: +0.12, +0.42 and +0.72 mV at pix 0.7, 1.2 and 1.7 V), against
+about 0 mV on the schematic. The 32-step window puts the ideal trip half a step above a
+strobe, so 21 of the 34 column runs latch one code above the ideal. The residue comes from
+the phase-line and output couplings onto the gates that the coupling report still misses
+(`signoff/pending`); a column-offset correction downstream removes it, but it uses half of
+the rows' +-1 LSB.
+
+Records outside CI, each on the schematic with the run that made it: the range crossings
+(every block and row met at slow-cold, fast-hot at low supplies, and passives against
+transistors) and the 200-seed mismatch record in `doc/runs.md`; the power-up margin, the
+bright-then-dark conversion, the pixel beyond its range and the full 1024-step conversion
+(0.10 mV from the 32-step window's trip at ff_hot, gmin 1e-15, reltol 1e-6) in
+`doc/column_runs.md`. Design failures and their fixes are in `doc/failures.md`, the review
+of the plan in `doc/design_review.rst`.
+
+`signoff/pending` lists what is open: the model and its agreement rows, the sequencer's
+OpenROAD flow with its three rows, their two planted faults, the datasheet, and four of the
+layout's coupling budgets with the output wiring (13.9 fF against 10 fF). The planted
+faults that exist are caught: the bias block's reference diode drawn at L = 4 um fails
+`preamp_gain`, and pair A's gate fingers wired to pair B's gate line fail LVS. `.ci/run`
+took 1770 s (29.5 minutes) on 8 cores in that run, while the 200-seed mismatch record held
+four of them.
 
 ## Use
 
@@ -46,8 +102,7 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 project's sign-off, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`. It also needs ngspice 45 with XSPICE
 d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A kit in `$PDK_ROOT`, all on
-this machine; `.ci/run` installs pytest and numpy from PyPI, and `make mc` needs matplotlib
-from PyPI for its histogram.
+this machine; `.ci/run` installs pytest, numpy and matplotlib from PyPI.
 
 Other targets, each recorded where the table says:
 
@@ -90,10 +145,10 @@ high, so the column auto-zeroes while it waits.
 
 After power-up, hold the sequencer in reset for 4 us, counted from the start of the supply
 ramp, before the first conversion: the gates' common mode settles with a time constant of
-about 0.4 us in auto-zero. POWERUP_SENTENCE With no reference current the bias block
-leaves the tails and loads off: at tt the tails' gate line sits at 11 mV, vbp at 3.21 V,
-the outputs at 1.39 V, and every node that `startup` watches stays between 0 V and 3.23 V
-(`startup`, schematic, the run of this README's table).
+about 0.4 us in auto-zero. The `powerup` row ramps both supplies and the reference current from zero in 1 us, holds reset for 4 us from the start of the ramp and converts at pix 0.7 V: the code is exact at every corner, and it still is with 2 us (`doc/column_runs.md`). With no reference current the bias block
+leaves the tails and loads off: the tails' gate line sits at 19 to 29 mV, vbp at AVDD less
+1 mV, the outputs at 1.33 to 1.35 V, and every node that `startup` watches stays between
+0 V and AVDD (`startup`, extracted core, the run of the table above).
 
 ## Drawn core
 
@@ -119,7 +174,10 @@ The reset unit sits only beside units on vref. The four gate lines run down the 
 central channel as one metal-4 bundle with vss shields between them, and shielded trim
 lines make each gate's total capacitance equal to its partner's. `make pex` prints the
 wiring onto the floating nodes against the plan's layout budgets (`layout/coupling.py`);
-COUPLING_SENTENCE
+the partner gates' totals, the pair-to-pair coupling, the signal and ramp units' fringes,
+the reset plate's budgets and the summed systematic term (0.85 mV against 1 mV) are met;
+the output wiring and the phase-line and output couplings onto the gates are not
+(`signoff/pending`).
 
 ## Layout of the repository
 
