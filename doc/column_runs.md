@@ -3,7 +3,8 @@
 These runs put the whole column in ngspice as the `column` bench does: every block as
 transistors, the pixel and ramp behind kit poly resistors, and the sequencer (`rtl/seq.sv`
 in `benches/column_logic.sv`) in Icarus through d_cosim. Every figure below comes from the
-schematic. None of the cases is a CI row yet. The make targets run their benches with
+schematic. Power-up is now a CI row of the project's own (`powerup_conversion`); the other
+cases are make targets, which run their benches with
 `signoff sim --schematic` through `runs/column_runs.toml`, which includes the project's
 configuration and adds the benches and rows below, so that signoff judges each figure.
 Every run has its own folder under `build/runs`.
@@ -31,9 +32,10 @@ they rise with DVDD. Reset, and so auto-zero, is held for 4 us counted from time
 start of the supply ramp, which leaves 3 us after the supplies have reached their level.
 One conversion at pix 0.7 V with a 32-step window follows and is judged as in `column`.
 
-The bench is meant as a CI row. Until it is one, it runs through a scratch copy of the
-configuration that includes `signoff/kokcolumncds.toml` and adds its bench and row
-(`build/scratch/powerup.toml`, not committed):
+The bench is now the CI row `powerup_conversion` in `signoff/kokcolumncds.toml`. This
+record was made before that, through a scratch copy of the configuration that included
+`signoff/kokcolumncds.toml` and added its bench and row (`build/scratch/powerup.toml`, not
+committed):
 
     signoff sim build/scratch/powerup.toml powerup --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/runs/powerup    (76 s)
     signoff sim build/scratch/powerup.toml powerup --corner tt,ss_cold,ff_hot -j 1 --out build/runs/powerup_extracted    (180 s)
@@ -49,9 +51,8 @@ The extracted run used the GDS that the layout script in the tree made at 03:45 
 that script still had local changes. The schematic run at commit 0b88bb5 (gain resistor
 segments of 155 um) gave the same codes.
 
-The README asks for 4 us of reset after power-up and does not say from when. Counting
-from the start of the ramp is the stricter reading, and it holds at every corner, so the
-rule is right under either reading. Two shorter resets show the margin. They were scratch
+The README asks for 4 us of reset after power-up, counted from the start of the supply
+ramp, the stricter of the two readings; it holds at every corner. Two shorter resets show the margin. They were scratch
 copies of the deck with its times moved and the wrapper built with
 `-P column_logic.RESET_NS=2000` or `1000`, run on the schematic of b383270, and are not
 committed:
