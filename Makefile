@@ -8,11 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists copies rtl typ test unit signoff coupling clean
 
-all: netlists copies rtl
+all: netlists copies rtl layout
 
 # MAIN JOB
-# The whole column at tt: ten pixel levels, with and without 50 mV of pixel offset.
-typ: netlists copies rtl
+# The whole column at tt on the extracted core: ten pixel levels, with and without 50 mV of
+# pixel offset.
+typ: all
 	signoff sim signoff/kokcolumncds.toml column --corner tt
 
 # CHECKS
@@ -22,7 +23,7 @@ test: unit signoff coupling
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists copies rtl layout
+signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # Wiring onto the core's floating nodes, from its extraction, against the layout budgets. A
@@ -115,10 +116,10 @@ RUN_FLAGS := --schematic -j 2
 
 .PHONY: backtoback outofrange column1024
 
-backtoback: netlists copies rtl
+backtoback: all
 	-signoff sim $(RUNS) backtoback --corner $(RUN_CORNERS) $(RUN_FLAGS) --out build/runs/backtoback
 
-outofrange: netlists copies rtl
+outofrange: all
 	-signoff sim $(RUNS) outofrange --corner $(RUN_CORNERS) $(RUN_FLAGS) --out build/runs/outofrange
 
 # The full conversion takes about 25 minutes at reltol 1e-6, once at gmin 1e-15 and once at
@@ -127,7 +128,7 @@ outofrange: netlists copies rtl
 HOLD_LONG := build/runs/column1024/spec/column1024/ff_hot_hold_gmin
 HOLD_WINDOW := build/runs/window32/spec/window32/ff_hot_hold_gmin
 
-column1024: netlists copies rtl build/rtl/column_logic_1024.vvp
+column1024: all build/rtl/column_logic_1024.vvp
 	-signoff sim $(RUNS) window32 --corner ff_hot $(RUN_FLAGS) --out build/runs/window32
 	-signoff sim $(RUNS) column1024 --corner ff_hot $(RUN_FLAGS) --out build/runs/column1024
 	@echo "== default gmin"
