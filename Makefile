@@ -86,7 +86,7 @@ mc: all
 	cat build/mc/summary.txt && exit $$status
 
 # As in CI, with the core extracted from its layout.
-corners: all layout
+corners: all
 	signoff sim signoff/kokcolumncds.toml $(BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out build/corners
 
 # On the schematic. Block benches first, then the column's at pix 0.7 V; the second runs
