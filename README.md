@@ -75,7 +75,8 @@ the rows' +-1 LSB.
 
 Records outside CI, each on the schematic with the run that made it: the range crossings
 (every block and row met at slow-cold, fast-hot at low supplies, and passives against
-transistors) and the 200-seed mismatch record in `doc/runs.md`; the power-up margin, the
+transistors) and the 200-seed mismatch record (trip sigma 0.58 mV, 50 mV shift -0.66 to
++0.96 mV at mean +- 3 sigma, `doc/trip_histogram.png`) in `doc/runs.md`; the power-up margin, the
 bright-then-dark conversion, the pixel beyond its range and the full 1024-step conversion
 (0.10 mV from the 32-step window's trip at ff_hot, gmin 1e-15, reltol 1e-6) in
 `doc/column_runs.md`. Design failures and their fixes are in `doc/failures.md`, the review

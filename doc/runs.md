@@ -2,7 +2,7 @@
 
 These records are too long for CI, so they are run by hand with the make targets below and
 kept here. Every figure comes from the schematic (`--schematic`) of commit `0b88bb5`, whose
-circuit is unchanged at `c31da58`, unless a section names another commit. The schematic is
+circuit is unchanged at `3adc425`, unless a section names another commit. The schematic is
 the xschem netlists with junction areas and the gain resistor's sidewall estimate. The
 core's and the phase lines' estimated wire loads left the SPICE levels when the core was
 drawn, so these runs have none. No extracted netlist was simulated here. Each record ran in
@@ -12,10 +12,14 @@ section added.
 ## Mismatch (`make mc`)
 
 The `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, three conversions at 0, 50 and
-100 mV of pixel offset, with 200 fixed seeds (1 to 200):
+100 mV of pixel offset, with 200 fixed seeds (1 to 200), on the schematic of commit
+`0b88bb5` (gain resistor segments of 155 um), in a clean export of that commit:
 
-    signoff sim signoff/kokcolumncds.toml trip --schematic --corner tt --samples 200 -j 3 --out build/mc/run
-    python3 benches/mismatch.py --samples 200 build/mc/run/spec/trip build/mc/trip.csv doc/trip_histogram.png
+    signoff sim signoff/kokcolumncds.toml trip --corner tt --schematic --samples 200 -j 4 --out build/mc_lead/run
+    python3 benches/mismatch.py --samples 200 build/mc_lead/run/spec/trip build/mc/trip.csv doc/trip_histogram.png
+
+`make mc` runs the same two commands on 3 cores into `build/mc`. This run started at 04:20
+UTC and took 2 h 18 min on 4 cores, which two CI runs shared for an hour of it.
 
 `benches/mismatch.py` reads each sample's seed from the deck that signoff wrote and its
 `trip_mv` and `shift50_mv` from the post script's output, writes them by seed to
@@ -24,17 +28,18 @@ sigma and worst seed of each figure. A sample without both figures fails the who
 The worst `trip_mv` is the one farthest from the mean, which the sigma row bounds; the worst
 `shift50_mv` is the one farthest from zero, which the +-2 mV row bounds.
 
-The 200-seed record is not made yet. Our runs on the schematic of `afd0ad4` ended before
-they finished, and that schematic has changed since. The longest of them finished seeds 1
-to 59, at about 2 min 20 s a run on 3 cores. Those seeds are no record and are given only
-as a guide:
+| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst seed | limit | verdict |
+|---|---|---|---|---|---|---|---|
+| `trip_mv` | +0.007 mV | 0.578 mV | -1.73 mV | +1.74 mV | 12 (-2.32 mV) | sigma <= 1 mV | met |
+| `shift50_mv` | +0.148 mV | 0.270 mV | -0.66 mV | +0.96 mV | 88 (+0.95 mV) | -2 to 2 mV | met |
 
-| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst seed | limit |
-|---|---|---|---|---|---|---|
-| `trip_mv` | -0.034 mV | 0.586 mV | -1.79 mV | 1.73 mV | 12 (-2.23 mV) | sigma <= 1 mV |
-| `shift50_mv` | 0.046 mV | 0.210 mV | -0.58 mV | 0.67 mV | 30 (0.45 mV) | -2 to 2 mV |
+signoff judged the same rows over the 200 samples: `trip_sigma` 0.578 mV and `fpn_shift_mc`
+-0.66 to +0.96 mV, both met. All 200 trips fell inside the trip bench's +-3 mV window. CI's
+30 seeds on the extracted core gave a sigma of 0.79 mV and -0.72 to +0.92 mV, so the
+extraction adds to the spread; the 200-seed record was not run on the extracted core.
 
-A second run on the same schematic gave exactly the same figures for seeds 1 to 22.
+Earlier runs of this record on the schematic of `afd0ad4`, before the preamp was mended,
+stopped before they finished and are no record.
 
 ## Crossings of the ranges (`make crossings`)
 
