@@ -13,7 +13,8 @@ section added.
 
 The `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, three conversions at 0, 50 and
 100 mV of pixel offset, with 200 fixed seeds (1 to 200), on the schematic of commit
-`0b88bb5` (gain resistor segments of 155 um), in a clean export of that commit:
+`0b88bb5` (gain resistor segments of 155 um), in a clean export of that commit with
+`benches/mismatch.py` added:
 
     signoff sim signoff/kokcolumncds.toml trip --corner tt --schematic --samples 200 -j 4 --out build/mc_lead/run
     python3 benches/mismatch.py --samples 200 build/mc_lead/run/spec/trip build/mc/trip.csv doc/trip_histogram.png
