@@ -49,14 +49,15 @@ build/xschem/%.spice: xschem/%.sch
 # of the core's own configuration, which lists the core alone.
 copies: build/spice/core.spice build/spice/bias.spice build/spice/latch.spice
 
+UNCOMMENT := sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+
 build/spice/core.spice: spice/core.spice $(NETLISTS)
 	@mkdir -p build/spice
-	{ cat spice/core.spice; for cell in preamp cmfb sampler; do \
-	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; done; } > $@
+	{ cat spice/core.spice; for cell in preamp cmfb sampler; do $(UNCOMMENT) build/xschem/$$cell.spice; done; } > $@
 
 build/spice/%.spice: build/xschem/%.spice
 	@mkdir -p build/spice
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	$(UNCOMMENT) $< > $@
 
 # LOGIC
 rtl: build/rtl/column_logic.vvp

@@ -29,7 +29,7 @@ vshb sh_b 0 {vdd}
 xcore outp outm pix ramp vref phi_az phi_az_b phi1 phi1_b s1 s1_b s2 s2_b sh sh_b iref vbnc vbc vbp vbpc vocm avdd 0 core
 * gain resistor sidewall, an estimated load
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
-+ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall l=155
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall
 
 * LATCH INPUT
 * latch in its comparison phase, between strobes

@@ -36,7 +36,7 @@ cwccmc ccmcy 0 3f
 vcphi2 cphi2 0 {dvdd}
 xclatch coutp coutm 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
 xcsidewall coutp xcpreamp.r1 xcpreamp.r2 xcpreamp.r3 xcpreamp.r4 xcpreamp.r5 xcpreamp.r6 xcpreamp.r7
-+ xcpreamp.r8 coutm 0 sidewall l=155
++ xcpreamp.r8 coutm 0 sidewall
 
 * AUTO-ZERO LOOP, AUTO-ZERO PHASE
 * core wiring copied, break between preamp and sampler outputs
@@ -62,7 +62,7 @@ cwacmc acmc 0 3f
 vaaz aaz 0 {dvdd}
 xalatch aoutp aoutm aaz 0 0 aq aqb avcm2 dvdd 0 latch
 xasidewall aoutp xapreamp.r1 xapreamp.r2 xapreamp.r3 xapreamp.r4 xapreamp.r5 xapreamp.r6 xapreamp.r7
-+ xapreamp.r8 aoutm 0 sidewall l=155
++ xapreamp.r8 aoutm 0 sidewall
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ xcore outp outm pix ramp vref avdd 0 avdd 0 0 avdd 0 avdd 0 avdd
 + vbn vbnc vbc vbp vbpc vocm avdd 0 core
 * gain resistor sidewall, an estimated load
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
-+ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall l=155
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall
 * LATCH LOAD
 * in auto-zero, as the sequencer holds it in reset after power-up
 vlaz latch_az 0 pwl(0 0 1u {dvdd})

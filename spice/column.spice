@@ -22,6 +22,6 @@ xlatch outp outm phi_az phi2 en q qb vcm2 dvdd vss latch
 
 * GAIN RESISTOR SIDEWALL
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
-+ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm vss sidewall l=155
++ xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm vss sidewall
 
 .ends

@@ -3,8 +3,8 @@
 * parasitic for a resistor body. The kit's libs.tech/ngspice model adds about 21 fF of
 * sidewall per 200 um of a 0.35 um segment; half of each segment's share goes to each of its
 * ends. Instantiated beside the core on the resistor's own nodes, in schematic and extracted
-* runs alike; l is the segment length in um.
-.subckt sidewall outp r1 r2 r3 r4 r5 r6 r7 r8 outm vss l=200
+* runs alike; l is the segment length in um, as in xschem/preamp.sch.
+.subckt sidewall outp r1 r2 r3 r4 r5 r6 r7 r8 outm vss l=155
 .param cseg={0.105f * l}
 cswoutp outp vss {cseg / 2}
 csw1 r1 vss {cseg}
