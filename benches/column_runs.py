@@ -60,9 +60,10 @@ def backtoback_figures(text, dvdd):
 def outofrange_figures(text, dvdd):
     """The overrange result (1023 with the flag) counts as right; any other code is held to
     the ideal one."""
-    figures = column.figures(column.read_levels(text), dvdd)
+    column_levels = column.read_levels(text)
+    figures = column.figures(column_levels, dvdd)
     levels = staircase.read_levels(text)
-    overrange = figures["code"] == 1023 and column.read_levels(text)["ovr_v"] > dvdd / 2
+    overrange = figures["code"] == 1023 and column_levels["ovr_v"] > dvdd / 2
     return {
         "code": figures["code"],
         "ideal_code": figures["ideal_code"],
