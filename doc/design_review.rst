@@ -44,7 +44,8 @@ run; each says whether it comes from the schematic or the extracted core.
      - Differential output noise over the low-frequency ramp gain; gates biased through
        bench-only inductors; a negative S2 channel term bounded by 4kT/Ron, found by its
        spectrum so that it also works on the extracted core.
-     - ``noise`` with the tests of its post script. No term was negative at any corner.
+     - ``noise`` with the tests of its post script. No term was negative at any corner in
+       the CI run on the extracted core.
    * - D5
      - Trip-sigma budget missed the capacitor-ratio and latch terms.
      - Binding row at risk

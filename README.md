@@ -146,7 +146,7 @@ high, so the column auto-zeroes while it waits.
 
 After power-up, hold the sequencer in reset for 4 us, counted from the start of the supply
 ramp, before the first conversion: the gates' common mode settles with a time constant of
-about 0.4 us in auto-zero. The `powerup` row ramps both supplies and the reference current from zero in 1 us, holds reset for 4 us from the start of the ramp and converts at pix 0.7 V: the code is exact at every corner, and it still is with 2 us (`doc/column_runs.md`). With no reference current the bias block
+about 0.4 us in auto-zero (schematic, the column runs in `doc/failures.md`). The `powerup` row ramps both supplies and the reference current from zero in 1 us, holds reset for 4 us from the start of the ramp and converts at pix 0.7 V: the code is exact at every corner (extracted, the CI run above), and on the schematic it still is with 2 us (`doc/column_runs.md`). With no reference current the bias block
 leaves the tails and loads off: the tails' gate line sits at 19 to 29 mV, vbp at AVDD less
 1 mV, the outputs at 1.33 to 1.35 V, and every node that `startup` watches stays between
 0 V and AVDD (`startup`, extracted core, the run of the table above).
@@ -176,7 +176,8 @@ central channel as one metal-4 bundle with vss shields between them, and shielde
 lines make each gate's total capacitance equal to its partner's. `make pex` prints the
 wiring onto the floating nodes against the plan's layout budgets (`layout/coupling.py`);
 the partner gates' totals, the pair-to-pair coupling, the signal and ramp units' fringes,
-the reset plate's budgets and the summed systematic term (0.85 mV against 1 mV) are met;
+the reset plate's budgets and the summed systematic term (0.85 mV against 1 mV) are met in
+the extraction of the CI run above;
 the output wiring and the phase-line and output couplings onto the gates are not
 (`signoff/pending`).
 
