@@ -88,7 +88,8 @@ layout's coupling budgets with the output wiring (13.9 fF against 10 fF). The pl
 faults that exist are caught: the bias block's reference diode drawn at L = 4 um fails
 `preamp_gain`, and pair A's gate fingers wired to pair B's gate line fail LVS. `.ci/run`
 took 1770 s (29.5 minutes) on 8 cores in that run, while the 200-seed mismatch record held
-four of them; a second run on the later commit `3adc425` gave the same figures in 1840 s.
+four of them; later runs on commits `3adc425` and `f3e416d` gave the same figures, the last in 1423 s
+(23.7 minutes) with the 8 cores to itself.
 
 ## Use
 
