@@ -60,11 +60,35 @@ build/spice/%.spice: build/xschem/%.spice
 	$(UNCOMMENT) $< > $@
 
 # LOGIC
+# logic builds the column's logic and runs the sequencer's bench over the 32-step and
+# 1024-step windows; flow runs the kit's stock OpenROAD flow on the sequencer at 1024 steps in
+# build/flow (about 2 minutes on 2 cores); timing draws doc/timing.png from one conversion.
+.PHONY: logic flow timing
+
 rtl: build/rtl/column_logic.vvp
 
 build/rtl/column_logic.vvp: benches/column_logic.sv rtl/seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s column_logic benches/column_logic.sv rtl/seq.sv
+
+SEQ_BENCH := tests/seq/seq_bench.sv tests/seq/seq_tb.sv rtl/seq.sv
+
+logic: rtl build/rtl/seq_bench.vvp
+	vvp -n build/rtl/seq_bench.vvp | tee build/rtl/seq_bench.log
+	@grep -qx 'failures = 0' build/rtl/seq_bench.log || { echo "the sequencer bench failed"; exit 1; }
+
+build/rtl/seq_bench.vvp: $(SEQ_BENCH)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s seq_bench $(SEQ_BENCH)
+
+flow:
+	flow/run.sh build/flow
+	python3 flow/report.py build/flow
+
+timing: doc/timing.png
+
+doc/timing.png: doc/plots/timing.py tests/seq/seq_trace.sv benches/column_logic.sv rtl/seq.sv
+	python3 doc/plots/timing.py $@
 
 # RECORDS OUTSIDE CI
 # Long sweeps run by hand; doc/runs.md keeps what each gave. Each has its own folder in build/.
@@ -162,3 +186,51 @@ png: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/png.py
 	klayout -zz -r layout/png.py
+
+# MODEL
+# The model bench at the three corners and over 10 mismatch samples at tt, on the extracted
+# core, as the rows model_agreement and model_agreement_mc run it; then the agreement, the
+# trip-sigma breakdown and the noise with frozen kT/C (build/model/summary.txt), the summary
+# that make conv reads, and the agreement plot. The summary fails when a run misses 0.3 mV.
+MODEL_CORES ?= 4
+
+.PHONY: model
+
+model: all
+	signoff sim signoff/kokcolumncds.toml model --corner tt,ss_cold,ff_hot --samples 0 -j $(MODEL_CORES) \
+	  --out build/model/corners > build/model_corners.log 2>&1; cat build/model_corners.log
+	signoff sim signoff/kokcolumncds.toml model --corner tt --samples 10 -j $(MODEL_CORES) \
+	  --out build/model/mc > build/model_mc.log 2>&1; cat build/model_mc.log
+	python3 model/summary.py build/model $(MODEL_SUMMARY) doc/model_agreement.png > build/model/summary.txt; \
+	status=$$?; cat build/model/summary.txt; exit $$status
+
+# MODEL CONVERSION SWEEP
+# The model's 10-bit conversion of 1000 columns at a fixed seed, on the model bench's summary:
+# figures in build/conv/conv.json, plots doc/inl_dnl.png and doc/transfer.png. Not run in CI.
+# COLUMN_RUNS, a folder of whole-column run folders (32-step window), adds their codes to the
+# transfer plot, e.g. COLUMN_RUNS=build/plots/column/spec/column.
+MODEL_SUMMARY := build/model/summary.json
+COLUMN_RUNS ?=
+
+.PHONY: conv plots
+
+conv:
+	python3 model/conv.py $(MODEL_SUMMARY) --json build/conv/conv.json --inl-dnl doc/inl_dnl.png \
+	  --transfer doc/transfer.png $(if $(COLUMN_RUNS),--column-runs $(COLUMN_RUNS))
+
+# DATASHEET PLOTS
+# The noise density from the noise bench at the three corners, 27 and 85 C, on the extracted
+# core, then the conversion sweep. The bench runs only when its folder is missing; a run that
+# stops half way leaves no folder behind.
+NOISE_RUNS := build/plots/noise
+NOISE_SIM := signoff sim signoff/kokcolumncds.toml noise --corner tt,ss_cold,ff_hot --at temp=27,85 -j 2
+
+plots: $(NOISE_RUNS)
+	python3 doc/plots/noise_density.py $(NOISE_RUNS) doc/noise_density.png --count 6 --run "$(NOISE_SIM)"
+	$(MAKE) conv
+
+$(NOISE_RUNS):
+	$(MAKE) all
+	rm -rf $@.partial
+	$(NOISE_SIM) --out $@.partial
+	mv $@.partial $@

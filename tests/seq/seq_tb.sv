@@ -1,9 +1,18 @@
 `timescale 1ns/1ps
-
+// Self-checking bench of one sequencer window against a reference model.
 module seq_tb #(
   parameter int STEPS = 32
+) (
+  output bit finished,
+  output int failures,
+  output int checks
 );
 
+  localparam int AZ_END = 40;
+  localparam int PHI1_END = 41;
+  localparam int S1_START = 42;
+  localparam int S1_END = 72;
+  localparam int S2_START = 73;
   localparam int PHI2_START = 100;
   localparam int STEP_CYCLES = 10;
   localparam int EN_START = 8;
@@ -11,8 +20,9 @@ module seq_tb #(
   localparam int TAIL = 10;
   localparam int PHI2_END = PHI2_START + STEP_CYCLES * STEPS;
   localparam int LENGTH = PHI2_END + TAIL;
-  localparam int NEVER = 1 << 20;  // trip step of a pixel that never trips
+  localparam int NEVER = 1 << 20;  // trip step of a pixel that never trips, or a case with no reset
   localparam real SAMPLE_NS = (TEST_DELAY - 2) * 10.0;  // q sampled this long after en rises
+  localparam int MID_PHI2 = PHI2_START + STEP_CYCLES * (STEPS / 2);
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -33,17 +43,27 @@ module seq_tb #(
   always #5 clk = ~clk;
 
   // CASES
-  // One conversion each, back to back: trip step and latch decision delay (ns).
-  localparam int CASES = 9;
-  int  trip_step [CASES] = '{0, 13, 2, 27, NEVER, STEPS - 1, 0, 9, 5};
-  real decision_ns [CASES] = '{2.0, 7.5, 5.0, 9.5, 3.0, 15.0, 1.0, 25.0, 4.0};
+  // One conversion each, back to back: trip step, latch decision delay (ns), and the cycle
+  // of the conversion at which reset is asserted. A reset conversion is abandoned, and the
+  // next case starts at the first clock edge after reset is released.
+  localparam int CASES = 16;
+  int  trip_step [CASES] = '{0, 13, 2, STEPS - 5, NEVER, 0, STEPS - 1, 9,
+                             3, 5, 7, 11, STEPS / 4, 5, STEPS - 2, 1};
+  real decision_ns [CASES] = '{2.0, 7.5, 5.0, 9.5, 3.0, 1.0, 15.0, 25.0,
+                               4.0, 4.0, 6.0, 3.0, 3.0, 2.0, 5.0, 8.0};
+  int  reset_at [CASES] = '{NEVER, NEVER, NEVER, NEVER, NEVER, NEVER, NEVER, NEVER,
+                            20, NEVER, 57, NEVER, MID_PHI2 + 3, NEVER, MID_PHI2 + EN_START + 1, NEVER};
   string name [CASES] = '{"first strobe", "mid window", "bright", "dark after bright",
-                          "overrange", "last strobe", "first strobe after overrange",
-                          "decision after the sample", "after reset"};
+                          "overrange", "first strobe after overrange", "last strobe",
+                          "decision after the sample", "reset mid phi_az",
+                          "after reset mid phi_az", "reset mid s1", "after reset mid s1",
+                          "reset mid phi2 after the decision", "after reset mid phi2",
+                          "reset mid phi2 with en high, undecided",
+                          "after reset with en high"};
 
   // REFERENCE MODEL
-  int cycle = -1;       // cycles since the first conversion after reset
-  int conversion = -1;  // case index, kept across the mid-run reset
+  int cycle = -1;       // cycles since the first edge after reset
+  int conversion = -1;  // case index
   int n;                // cycle within the conversion
 
   always @(posedge clk or negedge rst_n) begin
@@ -78,7 +98,7 @@ module seq_tb #(
 
   // LATCH MODEL
   // Decides after each strobe and holds q until the end of the next phi_az, so a bright
-  // result stays visible well into the following conversion.
+  // result stays visible well into the following conversion, and through a reset.
   always @(posedge en) begin
     if (conversion >= 0 && conversion < CASES && count >= trip_step[conversion])
       q <= #(decision_ns[conversion]) 1'b1;
@@ -89,15 +109,13 @@ module seq_tb #(
   // CHECKS
   initial $timeformat(-9, 1, " ns", 10);
 
-  int failures = 0;
-  int checks = 0;
-
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failures++;
       if (failures <= 20)
-        $display("FAIL t=%t conversion %0d cycle %0d: %s", $time, conversion, n, what);
+        $display("FAIL window %0d t=%t conversion %0d cycle %0d: %s", STEPS, $time, conversion, n,
+                 what);
     end
   endtask
 
@@ -108,11 +126,14 @@ module seq_tb #(
 
   task automatic check_idle(input string when);
     check(outputs === {2'b11, 16'b0},
-          $sformatf("outputs not in auto-zero and cleared %s", when));
+          $sformatf("outputs not in auto-zero and cleared %s: %b", when, outputs));
   endtask
 
   always @(negedge clk) begin
-    if (rst_n && n >= 0 && conversion < CASES) begin
+    if (!rst_n) begin
+      check_known("in reset");
+      check_idle("in reset");
+    end else if (n >= 0 && conversion >= 0 && conversion < CASES) begin
       bit step_en, expect_done, expect_ovr;
       int step, expect_code;
 
@@ -123,10 +144,10 @@ module seq_tb #(
       expect_code = !expect_done ? 0 : step < STEPS ? step : 1023;
 
       check_known("after reset");
-      check(phi_az === (n < 40), "phi_az");
-      check(phi1 === (n < 41), "phi1");
-      check(s1 === (n >= 42 && n < 72), "s1");
-      check(s2 === (n >= 73 && n < PHI2_END), "s2");
+      check(phi_az === (n < AZ_END), "phi_az");
+      check(phi1 === (n < PHI1_END), "phi1");
+      check(s1 === (n >= S1_START && n < S1_END), "s1");
+      check(s2 === (n >= S2_START && n < PHI2_END), "s2");
       check(phi2 === (n >= PHI2_START && n < PHI2_END), "phi2");
       check(en === step_en, "en");
       check(done === expect_done, $sformatf("done %b, expected %b", done, expect_done));
@@ -135,8 +156,8 @@ module seq_tb #(
       check(!(phi_az && s1) && !(phi1 && s1) && !(s1 && s2), "overlapping switch phases");
 
       if (n == LENGTH - 1)
-        $display("conversion %0d (%s): code %0d done %b ovr %b", conversion, name[conversion],
-                 code, done, ovr);
+        $display("window %0d conversion %0d (%s): code %0d done %b ovr %b", STEPS, conversion,
+                 name[conversion], code, done, ovr);
     end
   end
 
@@ -148,29 +169,30 @@ module seq_tb #(
     check_idle("in reset");
     #17 rst_n = 1'b1;
 
-    // Cases 0 to 6, then an asynchronous reset in the middle of phi2.
-    wait (conversion == CASES - 1);
-    repeat (PHI2_START + 55) @(posedge clk);
-    #3 rst_n = 1'b0;
-    #1 check_known("after a mid-run reset");
-    check_idle("after a mid-run reset");
-    q = 1'b0;
-    conversion = CASES - 2;  // the next conversion is the last case
-    #13 rst_n = 1'b1;
-
-    wait (conversion == CASES);
-    #1;
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    if (failures != 0)
-      $fatal(1, "sequencer bench failed");
-    $finish;
+    // Resets are asserted 2 ns after a falling clock edge, held over two rising edges, and
+    // released 4 ns before the next.
+    forever begin
+      @(negedge clk);
+      if (conversion >= CASES)
+        break;
+      if (conversion >= 0 && n == reset_at[conversion]) begin
+        $display("window %0d conversion %0d (%s): reset at cycle %0d, code %0d done %b", STEPS,
+                 conversion, name[conversion], n, code, done);
+        #2 rst_n = 1'b0;
+        #1 check_known("after a mid-run reset");
+        check_idle("after a mid-run reset");
+        #18 rst_n = 1'b1;
+      end
+    end
+    finished = 1'b1;
   end
 
   initial begin
-    #(20 * LENGTH * 10);
-    $display("failures = %0d", failures + 1);
-    $fatal(1, "timeout");
+    #((CASES + 4) * LENGTH * 10);
+    if (!finished) begin
+      $display("window %0d: no verdict, timed out", STEPS);
+      $fatal(1, "timeout");
+    end
   end
 
 endmodule

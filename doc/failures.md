@@ -196,3 +196,31 @@ column benches at tt unless a corner is named.
   refused the deck because its check reads only V, I, R and C lines, braces, quotes and
   `=` values. The pixel is now a PWL voltage source with `{pix}` in it, which is the plainer
   stimulus anyway.
+
+## Model bench
+
+- **The model's noise run stopped on negative noise from the level shifters.** The noise
+  bench drives the core's switches from ideal sources, but the model's noise run keeps the
+  trip deck's circuit, where five level-shifter output NMOS are fully on in the
+  amplification phase. The kit gives them negative channel thermal noise (each below 1e-7 of
+  the total), and `benches/noise.py` refuses a negative term it cannot bound. Fix: a silent
+  current source across each of them, with its transfer and on-conductance, so that
+  `noise.py` bounds each with 4kT/Ron as it bounds S2.
+- **`print` and `echo` give six digits.** The first draw fingerprints read 1.86513 V in every
+  run, which cannot tell two samples apart. Fix: the fingerprints and scalars are written
+  with `wrdata` (nine digits) and read from those files.
+- **`setplot noise1` found no plot** after two operating points: ngspice numbers the noise
+  plots on from the others. Fix: `setplot previous`, the spectral plot before the totals.
+  Likewise a vector made after one `ac` is gone after the next, so each AC point writes its
+  own file.
+- **The sampling run read the trip level while the outputs were still recovering.** 79 ns
+  after the ramp's jump out of saturation the output common mode was 190 mV low, and the
+  quiet gates carried its coupling. Fix: the window is six strobes long and the gates are
+  read just before the sixth, 575 ns after the jump.
+- **The first breakdown put +5.3 mV in the ratio term and -5.0 mV in the coupling.** The
+  signal plate's move was read from the gates at the end of sampling, while the preamp is
+  saturated and its outputs couple onto the gates. The sum was right, the split was not.
+  Fix: the ratio term is (Csig/Cramp - 1)(vrst - vsig) with Csig/Cramp from one AC point
+  of each plate onto inam (the Miller share cancels in the ratio), and the rest of the
+  signal interval's move joins the coupling.
+
