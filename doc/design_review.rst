@@ -34,7 +34,10 @@ run; each says whether it comes from the schematic or the extracted core.
      - Binding rows missed
      - Count registered at each en edge, q tested as a level, SR cleared in phi_az,
        overrange gives 1023 and a flag.
-     - ``seq_bench`` (Icarus, met) and ``make backtoback`` (``doc/column_runs.md``): bright
+     - ``seq_bench`` (Icarus, met): 16 cases in each of the 32-step and 1024-step windows,
+       among them bright then dark, a trip at the first strobe, overrange and a reset in
+       phi_az, S1 and phi2; the planted fault ``code_at_test`` (the count taken at the test
+       instead of the strobe) fails it. ``make backtoback`` (``doc/column_runs.md``): bright
        then dark conversion, both codes exact at every corner, q cleared by the second
        auto-zero; schematic.
    * - D4
@@ -51,7 +54,9 @@ run; each says whether it comes from the schematic or the extracted core.
      - Binding row at risk
      - 400 fF units (ratio sigma about 0.06 %), latch gain at the strobe at least 10.
      - ``trip_sigma`` (30 seeds) and ``make mc`` (200 seeds, ``doc/runs.md``). The model's
-       term breakdown is not built yet.
+       breakdown over 10 seeds on the extracted core (``make model``, ``doc/datasheet.md``):
+       capacitor ratio 0.55 mV, injection 0.22 mV, latch over gain 0.21 mV, pairs and tails
+       0.00 mV (stored by auto-zero), root sum 0.63 mV.
    * - D6
      - Latch inputs leave their window while the preamp is saturated.
      - Binding rows missed
@@ -63,7 +68,10 @@ run; each says whether it comes from the schematic or the extracted core.
      - Each pair works at large signal under pixel offset, so a gm-at-balance model fails.
      - Model row missed
      - Pairs with a wide linear range; the model will use large-signal transfers.
-     - ``fpn_shift_mc``; ``model_agreement_mc`` waits for the model.
+     - ``fpn_shift_mc``; ``model_agreement`` and ``model_agreement_mc`` (``model``, DC
+       transfers of each pair at each conversion's gates): met, -0.03 to +0.01 mV at the
+       corners and -0.10 to +0.06 mV over 10 seeds. The large-signal remainder is 0.3 to
+       0.5 mV of the 100 mV shift in three of the seeds.
    * - D8
      - No CI time budget.
      - CI over its limit
@@ -73,7 +81,9 @@ run; each says whether it comes from the schematic or the extracted core.
      - Frozen kT/C not budgeted.
      - Budget missed
      - Cu of 400 fF; the term goes into the model's noise, outside the .noise row.
-     - Waits for the model.
+     - The model's noise (``model``, ``make model``): frozen kT/C 0.34 mV at 27 C and 0.37 mV
+       at 85 C at tt (auto-zero 0.31 mV, S1 0.14 mV), beside the .noise estimate, in the
+       datasheet; outside the ``noise`` row.
    * - D10
      - The held plate's switch injects a level-dependent charge.
      - Binding row missed
@@ -106,7 +116,12 @@ run; each says whether it comes from the schematic or the extracted core.
      - Model row missed
      - Every model parameter of a sample from runs of one deck with the trip deck's
        instance list.
-     - Waits for the model.
+     - ``model``: every run of a sample (trip, sampling, transfer, latch, two noise runs)
+       uses the trip deck's instances in its order and starts from its auto-zero operating
+       point, whose gates and outputs carry the sample's mismatch; the bench fails if any
+       run's differ by more than 10 uV, and they differ by at most 0.01 uV. The model
+       bench's own transistor trips for seeds 1 to 10 equal the ``trip`` bench's
+       (``doc/runs.md``). ``model_agreement_mc`` met; ``doc/model_agreement.png``.
    * - E3
      - The benches' resistor lacks its sidewall capacitance; tau at ss_cold about 73 ns.
      - Budget missed, binding row at risk

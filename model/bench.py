@@ -285,6 +285,7 @@ def noise_run(circuit, extracted, temperature, dvdd, pix):
              f"ldclp {l['latchp']} xdut.vcm2 1e16", f"ldclm {l['latchm']} xdut.vcm2 1e16",
              f"izs2n pix {psig} dc 0 ac 0", "btemp temp_c 0 v=temper"]
     extra += [f"iz_{name} {node} 0 dc 0 ac 0" for name, node in DRIVERS.items()]
+    extra += [f"iaop 0 {o['outp']} dc 0 ac 0", f"iaom {o['outm']} 0 dc 0 ac 0"]
     control = ["op", *fingerprint_lines(), f"option temp={temperature:g}", *amplify(dvdd), f"alter vpixs dc={pix:.6g}",
                f"set lp = {l['latchp']}", f"set lm = {l['latchm']}",
                "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
@@ -310,6 +311,13 @@ def noise_run(circuit, extracted, temperature, dvdd, pix):
                 f"let a_ramp = mag(v({inam})) / mag(v(ramp))", "wrdata divider_ramp.txt a_ramp",
                 "alter vramp acmag=0", "alter vpixs acmag=1", "ac lin 1 10k 10k",
                 f"let a_signal = mag(v({inam})) / mag(v({psig}))", "wrdata divider_signal.txt a_signal"]
+
+    # Each gate's share of a differential move of the outputs, driven at the outputs alone:
+    # the overlap of the auto-zero switches and the pairs' own capacitances.
+    vd = f"(v({o['outp']}) - v({o['outm']}))"
+    control += ["alter vpixs acmag=0", "alter iaop acmag=1", "alter iaom acmag=1", "ac lin 1 10k 10k",
+                *[f"let k_{name} = real(v({node}) / {vd})" for name, node in g.items()],
+                "wrdata feedback.txt " + " ".join(f"k_{name}" for name in g)]
     return circuit, extra, control
 
 
@@ -434,7 +442,7 @@ def measure(env):
     latch_flip = latch_threshold(folder / "latch", dvdd)
 
     # NOISE
-    noise, dividers = {}, {}
+    noise, dividers, feedback = {}, {}, {}
     for celsius in (27, 85):
         name = f"noise_{celsius}"
         body, extra, control = noise_run(circuit, extracted, celsius, dvdd, levels["vsig_0"])
@@ -449,6 +457,7 @@ def measure(env):
         noise[celsius] = wanted(printed(post.stdout, name), ["in_uv"], name)["in_uv"]
         dividers[celsius] = {**scalars(folder / name / "divider_ramp.txt", ["a_ramp"]),
                              **scalars(folder / name / "divider_signal.txt", ["a_signal"])}
+        feedback[celsius] = scalars(folder / name / "feedback.txt", [f"k_{g}" for g in deck.GATES])
 
     worst_difference = same_sample(prints)
     steps, fine = deck.parameter(circuit, "steps"), deck.parameter(circuit, "fine")
@@ -457,6 +466,7 @@ def measure(env):
             "response": [list(frequency), list(gain)], "vd_az_static": vd_az_static,
             "vd_az_forced": vd_az_forced, "latch_flip": latch_flip, "thermal_uv": noise,
             "ac_dividers": dividers[27],
+            "feedback": {g: feedback[27][f"k_{g}"] for g in deck.GATES},
             "unit_um": unit, "unit_f": unit_farad, "fingerprint_difference": worst_difference, "corner_temp": temperature,
             "trip_fine": fine, "trip_steps": steps, "latch_fine": LATCH_FINE,
             "strobe_after_step": STROBE_AFTER_STEP, "step_period": STEP_PERIOD, "first_strobe": FIRST_STROBE,

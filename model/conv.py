@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import column  # noqa: E402
+from model import trip  # noqa: E402
 
 BITS = 10
 CODES = 1 << BITS
@@ -96,8 +98,10 @@ def read_summary(path):
 # trip = gain * cds + sum of offset terms + noise draw, ramp-referred, relative to R0
 # code = first k with pedestal + k * lsb - lag >= trip, k = 0..1023; none: 1023 and overrange
 def lag_mv(summary):
-    """The preamp output is this far short of the staircase at each strobe."""
-    return summary["lsb_mv"] * math.exp(-summary["strobe_after_step_ns"] / summary["tau_ns"])
+    """The preamp output is this far short of the staircase at each strobe: the model's own
+    single-pole lag behind a staircase of 1 LSB steps."""
+    return trip.staircase_lag(summary["lsb_mv"], summary["tau_ns"], summary["strobe_after_step_ns"],
+                              summary["step_ns"])
 
 
 def noise_sigma_mv(summary):

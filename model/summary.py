@@ -14,12 +14,14 @@ import numpy
 LIMIT_MV = 0.3
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 10
-# offsets of a column, for the conversion sweep; the ratio term is the gain's, the lag the sweep's own
-OFFSET_TERMS = ("injection_az", "injection_s1", "offset", "coupling", "residue", "latch", "pair")
+# offsets of a column, for the conversion sweep; the ratio term is the gain's and the lag the sweep's
+# own, and the gates' drift, mostly the simulator's gmin (E5), follows the trip bench's timing
+OFFSET_TERMS = ("injection_az", "injection_s1", "offset", "coupling", "outputs", "residue", "latch", "pair")
 # the trip-sigma breakdown, by the groups of the budget
 GROUPS = {"capacitor ratio": ("ratio",), "injection mismatch": ("injection_az", "injection_s1"),
           "latch offset over gain": ("latch",), "pair and tail": ("pair", "residue"),
-          "coupling and offset": ("coupling", "offset")}
+          "coupling and offset": ("coupling", "offset", "outputs"),
+          "hold drift and lag": ("hold", "lag")}
 
 
 class SummaryError(Exception):

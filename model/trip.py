@@ -11,6 +11,8 @@ vd = outp - outm is a function of the four gates, swept in DC.
     inam*              : vd_static(inam*, other gates at the trip level) = vd_az + dvd_latch
     lag                = step exp(-t_strobe / tau) / (1 - exp(-t_step / tau))
     hold               = sum of w_g (dg/dt) (t_trip - t_level)   the floating gates' drift
+    outputs            = (vd_trip - vd_level) sum of w_g k_g      the outputs' coupling onto the gates,
+                         between the trip level's reading and the trip
 """
 
 import json
@@ -37,7 +39,7 @@ class ModelError(Exception):
 # PARAMETERS
 
 REQUIRED = ["moments", "levels", "transfers", "slopes", "response", "vd_az_static", "vd_az_forced", "latch_flip",
-            "ac_dividers", "trip_steps", "first_strobe", "level_time", "held_time",
+            "ac_dividers", "feedback", "trip_steps", "first_strobe", "level_time", "held_time",
             "thermal_uv", "unit_f", "transistors", "fingerprint_difference", "trip_fine", "strobe_after_step",
             "step_period"]
 
@@ -152,7 +154,15 @@ def hold_drift(measured, number, ramp_ratio, error):
     return sum(weight[g] * rate[g] for g in GATES) * (moment - measured["level_time"])
 
 
-def terms(measured, number, ramp_ratio, latch, residue, lag, conversion_gain, hold):
+def output_coupling(measured, number, ramp_ratio, target):
+    """The gates follow the outputs by k_g each; from the sampling run's reading at the ideal
+    trip level to the trip the outputs move to the latch's threshold, ramp-referred."""
+    at = measured["moments"]["trip_level"][number]
+    weight = weights(measured["slopes"], ramp_ratio)
+    return (target - (at["outp"] - at["outm"])) * sum(weight[g] * measured["feedback"][g] for g in GATES)
+
+
+def terms(measured, number, ramp_ratio, latch, residue, lag, conversion_gain, hold, outputs):
     """Linear breakdown of one conversion's trip error (V, ramp-referred). Each gate's move over
     a phase is weighted by its share of the output against inam's:
 
@@ -189,6 +199,7 @@ def terms(measured, number, ramp_ratio, latch, residue, lag, conversion_gain, ho
         "latch": latch / gain,
         "lag": lag,
         "hold": hold,
+        "outputs": outputs,
     }
 
 
@@ -210,10 +221,12 @@ def evaluate(measured):
     for number in range(CONVERSIONS):
         levels = measured["levels"]
         at = moments["trip_level"][number]
-        outputs = moments["az_end"][number]
-        vd_az = outputs["outp"] - outputs["outm"]
+        reset = moments["az_end"][number]
+        vd_az = reset["outp"] - reset["outm"]
         target = vd_az + latch
         level = trip_point(measured["transfers"][number], target, at["ramp"], at["inam"], ramp_ratios[number], lag)
+        outputs = output_coupling(measured, number, ramp_ratios[number], target)
+        level += outputs
         ideal = levels[f"r0_{number}"] + levels[f"vrst_{number}"] - levels[f"vsig_{number}"]
         # the trip's own time sets how long the gates drift: a fixed point, reached in a few steps
         hold = 0.0
@@ -225,7 +238,7 @@ def evaluate(measured):
             raise ModelError("the gates' drift does not settle on a trip")
         trips.append(level + hold - ideal)
         parts = terms(measured, number, ramp_ratios[number], latch, vd_az - measured["vd_az_static"], lag,
-                      conversion_gain, hold)
+                      conversion_gain, hold, outputs)
         parts["pair"] = trips[-1] - sum(parts.values())
         breakdown.append(parts)
 

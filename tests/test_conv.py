@@ -90,7 +90,8 @@ def test_lag_makes_codes_late():
     plain = sweep([1.0], [0.0])["static"]["transitions"]
     lagging = sweep([1.0], [0.0], lag=0.25)["static"]["transitions"]
     assert numpy.allclose(lagging - plain, -0.25)
-    assert conv.lag_mv({"lsb_mv": 1.0, "strobe_after_step_ns": 80, "tau_ns": 45.0}) == pytest.approx(math.exp(-80 / 45))
+    lag = math.exp(-80 / 45) / (1 - math.exp(-100 / 45))
+    assert conv.lag_mv({"lsb_mv": 1.0, "strobe_after_step_ns": 80, "step_ns": 100, "tau_ns": 45.0}) == pytest.approx(lag)
 
 
 def test_noise_sigma_and_unbiased_transitions():
@@ -158,7 +159,7 @@ def test_case_end_to_end(tmp_path):
     assert record["columns"] == 20 and record["seed"] == 1
     assert record["static"]["missing_codes"]["codes"] == 0
     assert abs(record["static"]["envelope"]["dnl_lsb"]["min"]) <= STEP + 1e-3
-    assert record["lag_mv"] == pytest.approx(math.exp(-80 / 45), rel=1e-5)
+    assert record["lag_mv"] == pytest.approx(math.exp(-80 / 45) / (1 - math.exp(-100 / 45)), rel=1e-5)
     assert record["static"]["mean_column"]["conversion_gain"] == pytest.approx(1.0002, abs=1e-3)
     # mean offset of the terms plus the lag moves the first transition down by about 0.6 LSB
     assert record["static"]["mean_column"]["total_error_lsb"]["max"] == pytest.approx(-0.54, abs=0.3)

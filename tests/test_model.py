@@ -73,6 +73,7 @@ def synthetic(injection_az=None, injection_s1=-0.2e-3, coupling=0.1e-3, drift=No
         "slopes": SLOPES, "response": [list(frequency), list(gain)],
         "vd_az_static": VD_AZ_STATIC, "vd_az_forced": 0.0,
         "ac_dividers": {"a_ramp": RAMP_RATIO, "a_signal": SIGNAL_RATIO},
+        "feedback": {"inap": 0.0, "inam": 0.0, "inbp": 0.0, "inbm": 0.0},
         "latch_flip": 0.0, "thermal_uv": {"27": 190.0, "85": 210.0}, "unit_f": 400e-15,
         "transistors": {"trip_mv": 0.0, "shift50_mv": 0.0, "shift100_mv": 0.0},
         "fingerprint_difference": 0.0, "trip_fine": 0.05e-3, "strobe_after_step": 80e-9, "step_period": 100e-9,
@@ -122,6 +123,22 @@ def test_hold_drift_counts_to_the_trip_benchs_strobe():
     assert hold > 0 and hold == pytest.approx(expected, rel=1e-3)
     assert drifting["model"]["trip_mv"] - plain["model"]["trip_mv"] == pytest.approx(hold, rel=1e-3)
     assert plain["terms_mv"][0]["hold"] == 0
+
+
+def test_outputs_coupling_onto_the_gates():
+    """With inbp following outp by 1e-3, the outputs' move from the sampling run's reading to
+    the latch's threshold moves inbp, which the ramp must meet through B's weight."""
+    plain = with_latch(synthetic())
+    coupled = with_latch(synthetic())
+    coupled["feedback"] = {"inap": 0.0, "inam": 0.0, "inbp": 1e-3, "inbm": 0.0}
+    base, result = trip.evaluate(plain), trip.evaluate(coupled)
+    at = plain["moments"]["trip_level"][0]
+    outputs = plain["moments"]["az_end"][0]
+    target = outputs["outp"] - outputs["outm"] + LATCH
+    expected = (target - (at["outp"] - at["outm"])) * (-SLOPES["inbp"] / expected_gain()) * 1e-3 * 1e3
+    assert result["terms_mv"][0]["outputs"] == pytest.approx(expected, rel=1e-4)
+    assert result["model"]["trip_mv"] - base["model"]["trip_mv"] == pytest.approx(expected, rel=1e-4)
+    assert base["terms_mv"][0]["outputs"] == 0
 
 
 def test_signs_follow_the_moves():

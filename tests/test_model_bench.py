@@ -122,7 +122,7 @@ def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
 
 def run_result(shift50, shift100, error, trip=0.1):
     terms = {name: 0.1 for name in ("ratio", "offset", "injection_az", "injection_s1", "coupling", "residue",
-                                    "latch", "lag", "pair")}
+                                    "latch", "lag", "hold", "outputs", "pair")}
     noise = {"thermal": 180.0, "frozen": 340.0, "frozen_az": 310.0, "frozen_s1": 140.0, "total": 384.6}
     return {"model": {"trip_mv": trip, "shift50_mv": shift50, "shift100_mv": shift100},
             "transistors": {"trip_mv": trip, "shift50_mv": shift50 - error, "shift100_mv": shift100},

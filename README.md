@@ -54,7 +54,11 @@ high; ff_hot 3.6 V / 1.98 V / 85 C with passives low. Mismatch rows use 30 fixed
 | sequencer bench failures | 0 | 0 | Icarus | RTL | `seq_bench` |
 | stretch: trip shift for 100 mV | +-1 mV | 0.30 mV | tt | extracted | `trip` |
 | stretch: noise at 27 C | 500 uV | 167 to 194 uV | ff_hot | extracted | `noise` |
-| model agreement, sequencer route and slack | | not built (pending) | | | |
+| model's trip shift less the transistors', 50 and 100 mV offset | +-0.3 mV | -0.03 to +0.01 mV | tt | model and extracted | `model` |
+| the same, sample by sample | +-0.3 mV | -0.10 to +0.06 mV | tt, 10 seeds | model and extracted | `model` |
+| sequencer routing DRC, antenna and open nets | 0 | 0 | | sky130hd, routed | `seq_flow` |
+| sequencer setup slack, 100 MHz, 5 % derate | >= 0 ns | +3.48 ns | slow corner | sky130hd, routed | `seq_flow` |
+| sequencer hold slack, 5 % derate | >= 0 ns | +0.16 ns | fast corner | sky130hd, routed | `seq_flow` |
 
 Other figures of the same run: output time constant 44.9, 48.7 and 39.4 ns at tt, ss_cold
 and ff_hot (`gain`, budget 50 ns); latch decision 2.1 to 5.5 ns after the strobe at 1 mV
@@ -103,8 +107,9 @@ Two commands set up and run everything on a fresh machine of this kind:
 The project needs `signoff`, the sign-off command installed on this machine. It is the
 project's sign-off, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure stands in `signoff/pending`. It also needs ngspice 45 with XSPICE
-d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A kit in `$PDK_ROOT`, all on
-this machine; `.ci/run` installs pytest, numpy and matplotlib from PyPI.
+d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD with Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) and the sky130A kit in
+`$PDK_ROOT`, all on this machine; `.ci/run` installs pytest, numpy and matplotlib from PyPI.
 
 Other targets, each recorded where the table says:
 
@@ -115,6 +120,11 @@ Other targets, each recorded where the table says:
 | `make corners` | every bench at the three corners without mismatch, the same figures as CI's | not run apart from CI |
 | `make crossings` | block benches, `decide` and `column` at the crossings of the specification's ranges | `doc/runs.md` |
 | `make backtoback`, `make outofrange`, `make column1024` | bright then dark conversion, pixel beyond its range, the full 1024-step conversion | `doc/column_runs.md` |
+| `make model` | the model bench at the three corners and over 10 seeds, its agreement with the transistors, the trip-sigma breakdown and the noise with frozen kT/C, `doc/model_agreement.png` | `doc/runs.md`, `doc/datasheet.md` |
+| `make conv` | 10-bit conversions of 1000 model columns over every level: INL, DNL, column FPN, missing codes, `doc/inl_dnl.png` and `doc/transfer.png` (after `make model`) | `doc/runs.md`, `doc/datasheet.md` |
+| `make logic` | builds the sequencer and runs its Icarus bench over the 32-step and 1024-step windows | CI (`seq_bench`) |
+| `make flow` | the kit's stock OpenROAD flow on the sequencer (1024 steps, sky130hd, 100 MHz, slow and fast corners, 5 % derate) in `build/flow` | CI (`seq_flow`) |
+| `make timing`, `make plots` | the timing diagram `doc/timing.png`; the noise density plot `doc/noise_density.png`, then `make conv` | `doc/datasheet.md` |
 
 ## Ports
 
