@@ -89,7 +89,9 @@ run; each says whether it comes from the schematic or the extracted core.
      - Binding row missed
      - S1 a small PMOS switch with a half-size dummy, driven so that it opens before the
        dummy closes.
-     - ``fpn_shift_tt``, ``fpn_shift_mc``.
+     - ``fpn_shift_tt``, ``fpn_shift_mc``; the model's S1 injection term (``model``). The
+       planted fault ``s1_dummy_phase`` (the dummy on the switch's own phase) moves that
+       term from -0.43 to +14.6 mV and fails ``powerup_conversion``.
    * - R1
      - The reset sample is taken with the preamp output off balance: 5.3 mV shift at 50 mV.
      - Binding row missed

@@ -41,8 +41,8 @@ MOMENTS = {"az_end": 399, "released": 409, "phi1_off": 419, "s1_on": 719, "s1_of
 FIRST_STROBE = 1080e-9
 
 # TRANSFER RUN
-SWEEP_SPAN = 4e-3  # V of inam either side of its value at the ideal trip level: 9 mV of ramp
-SWEEP_STEP = 80e-6
+SWEEP_SPAN = 10e-3  # V of inam either side of its value at the ideal trip level: 23 mV of ramp
+SWEEP_STEP = 100e-6
 SENSITIVITY_SPAN = 0.5e-3
 
 # LATCH RUN
@@ -156,9 +156,10 @@ def trip_and_sampling(circuit, prst, psig):
     tconv = 1000e-9 + SAMPLING_STEPS * 100e-9 + 200e-9
     control = [
         "save v(pix) v(ramp) v(q) v(en) " + " ".join(f"v({n})" for n in FINGERPRINT_NODES.values()),
+        "op",
+        *fingerprint_lines(file="fingerprint_trip.txt"),
         "let tstop = 3 * tconv",
         "tran 0.5n $&tstop",
-        *fingerprint_lines("[0]", "fingerprint_trip.txt"),
         "wrdata strobes.txt v(en) v(q) v(ramp)",
         "let conversion = 0",
         "while conversion < 3",
@@ -180,8 +181,9 @@ def trip_and_sampling(circuit, prst, psig):
         f"alterparam steps={SAMPLING_STEPS}",
         "reset",
         "save " + " ".join(f"v({n})" for n in nodes.values()),
+        "op",
+        *fingerprint_lines(file="fingerprint_sampling.txt"),
         f"tran 0.5n {CONVERSIONS * tconv * 1e9:.1f}n",
-        *fingerprint_lines("[0]", "fingerprint_sampling.txt"),
         "wrdata sampling.txt " + " ".join(f"v({n})" for n in nodes.values()),
     ]
     return circuit, [], control, list(nodes), tconv
@@ -246,14 +248,15 @@ def transfer_run(circuit, targets, dvdd, unit):
     return circuit, extra, control
 
 
-def latch_run(circuit, gates, ramp_ratio):
+def latch_run(circuit, gates, centre, ramp_ratio):
     """The column's own phases and strobes with the gates forced: inam steps as the trip bench's
-    ramp would move it, so the latch's flip gives its threshold with its own kickback."""
+    ramp would move it, about the centre, so the latch's flip gives its threshold with its own
+    kickback."""
     tconv = 1000e-9 + LATCH_STEPS * 100e-9 + 200e-9
     step = (f"(time < 1000n ? 0 : {-LATCH_STEPS / 2 * LATCH_FINE:.6g} + {LATCH_FINE:.6g} * "
             f"min({LATCH_STEPS - 1}, floor((time - 1000n) / 100n)))")
     extra = forcing_sources(gates, driven="inam")
-    extra += [f"bt_inam t_inam 0 v = {gates['inam']:.9f} + {ramp_ratio:.9f} * {step}", f"bstep offset 0 v = {step}"]
+    extra += [f"bt_inam t_inam 0 v = {centre:.9f} + {ramp_ratio:.9f} * {step}", f"bstep offset 0 v = {step}"]
     outp, outm = deck.OUTPUTS["outp"], deck.OUTPUTS["outm"]
     control = ["op", *fingerprint_lines(), "alter vforce dc=1",
                f"save v(en) v(q) v(offset) v({outp}) v({outm})",
@@ -434,7 +437,14 @@ def measure(env):
 
     # LATCH
     ramp_ratio = trip.divider(moments, "inam", "ramp", "s2_settled", "trip_level")[0]
-    body, extra, control = latch_run(circuit, moments["trip_level"][0], ramp_ratio)
+    # The staircase is centred where the static output returns to its auto-zero value, so the
+    # latch's flip lies inside it however far the trip is from the ideal.
+    reset = moments["az_end"][0]
+    try:
+        centre = trip.static_crossing(*transfers[0], reset["outp"] - reset["outm"])
+    except trip.ModelError:
+        centre = moments["trip_level"][0]["inam"]
+    body, extra, control = latch_run(circuit, moments["trip_level"][0], centre, ramp_ratio)
     log = run_ngspice(folder / "latch", "latch", deck.deck("model: latch threshold", header, netlist, pdk,
                                                            body, extra, control))
     prints["latch"] = fingerprint(folder / "latch")
@@ -464,7 +474,7 @@ def measure(env):
     return {"extracted": extracted, "transistors": transistors, "levels": levels, "moments": moments,
             "transfers": [[list(x), list(y)] for x, y in transfers], "slopes": slopes,
             "response": [list(frequency), list(gain)], "vd_az_static": vd_az_static,
-            "vd_az_forced": vd_az_forced, "latch_flip": latch_flip, "thermal_uv": noise,
+            "vd_az_forced": vd_az_forced, "latch_flip": latch_flip, "latch_centre": centre, "thermal_uv": noise,
             "ac_dividers": dividers[27],
             "feedback": {g: feedback[27][f"k_{g}"] for g in deck.GATES},
             "unit_um": unit, "unit_f": unit_farad, "fingerprint_difference": worst_difference, "corner_temp": temperature,

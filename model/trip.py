@@ -39,6 +39,7 @@ class ModelError(Exception):
 # PARAMETERS
 
 REQUIRED = ["moments", "levels", "transfers", "slopes", "response", "vd_az_static", "vd_az_forced", "latch_flip",
+            "latch_centre",
             "ac_dividers", "feedback", "trip_steps", "first_strobe", "level_time", "held_time",
             "thermal_uv", "unit_f", "transistors", "fingerprint_difference", "trip_fine", "strobe_after_step",
             "step_period"]
@@ -128,8 +129,7 @@ def trip_point(transfer, target, ramp_t, inam_t, ramp_ratio, lag):
 def latch_step(measured, ramp_ratio, lag):
     """The output change since auto-zero at which the latch flips, from the forced-gate run."""
     transfer = measured["transfers"][0]
-    inam_t = measured["moments"]["trip_level"][0]["inam"]
-    inam_flip = inam_t + ramp_ratio * (measured["latch_flip"] - lag)
+    inam_flip = measured["latch_centre"] + ramp_ratio * (measured["latch_flip"] - lag)
     inam, vd = numpy.asarray(transfer[0]), numpy.asarray(transfer[1])
     if not inam.min() <= inam_flip <= inam.max():
         raise ModelError("the latch flipped outside the transfer sweep")

@@ -86,7 +86,8 @@ def with_latch(measured):
     lag = trip.staircase_lag(measured["trip_fine"], TAU, 80e-9, 100e-9)
     at = measured["moments"]["trip_level"][0]
     inam_flip = at["inam"] + (LATCH - (vd_static(at) - measured["vd_az_forced"])) / SLOPES["inam"]
-    measured["latch_flip"] = (inam_flip - at["inam"]) / RAMP_RATIO + lag
+    measured["latch_centre"] = at["inam"] - 0.3e-3
+    measured["latch_flip"] = (inam_flip - measured["latch_centre"]) / RAMP_RATIO + lag
     return measured
 
 

@@ -36,7 +36,7 @@ def test_every_deck_keeps_the_trip_decks_instances_in_order(extracted):
     assert expected == found["spice/column.spice"] + found["benches/supplies.spice"] + found["benches/trip.sp"]
     assert expected[-1] == "xdut" and "xcore" in expected
     for variant in (bench.static_phases(circuit), bench.transfer_run(circuit, synthetic_moments(), 1.8, (14, 14))[0],
-                    bench.latch_run(circuit, synthetic_moments()["trip_level"][0], 0.45)[0],
+                    bench.latch_run(circuit, synthetic_moments()["trip_level"][0], 1.9, 0.45)[0],
                     bench.noise_run(circuit, extracted, 85, 1.8, 0.7)[0]):
         assert deck.kit_instances(variant) == expected
 

@@ -83,17 +83,21 @@ transistors) and the 200-seed mismatch record (trip sigma 0.58 mV, 50 mV shift -
 +0.96 mV at mean +- 3 sigma, `doc/trip_histogram.png`) in `doc/runs.md`; the power-up margin, the
 bright-then-dark conversion, the pixel beyond its range and the full 1024-step conversion
 (0.10 mV from the 32-step window's trip at ff_hot, gmin 1e-15, reltol 1e-6) in
-`doc/column_runs.md`. Design failures and their fixes are in `doc/failures.md`, the review
-of the plan in `doc/design_review.rst`.
+`doc/column_runs.md`. On the extracted core, outside CI: the model's agreement over the
+corners and seeds with its trip-sigma breakdown and its noise with frozen kT/C (`make
+model`), and the conversion sweep of 1000 model columns (`make conv`), in `doc/runs.md` and
+`doc/datasheet.md`. The datasheet carries the characteristics per corner, the plots and the
+notes on integrating a row of columns. Design failures and their fixes are in
+`doc/failures.md`, the review of the plan in `doc/design_review.rst`.
 
-`signoff/pending` lists what is open: the model and its agreement rows, the sequencer's
-OpenROAD flow with its three rows, their two planted faults, the datasheet, and four of the
-layout's coupling budgets with the output wiring (13.9 fF against 10 fF). The planted
-faults that exist are caught: the bias block's reference diode drawn at L = 4 um fails
-`preamp_gain`, and pair A's gate fingers wired to pair B's gate line fail LVS. `.ci/run`
-took 1770 s (29.5 minutes) on 8 cores in that run, while the 200-seed mismatch record held
-four of them; later runs on commits `3adc425` and `f3e416d` gave the same figures, the last in 1423 s
-(23.7 minutes) with the 8 cores to itself.
+`signoff/pending` lists what is open: four of the layout's coupling budgets and the output
+wiring (13.9 fF against 10 fF), which the coupling report checks and no row of the
+specification holds. The four planted faults are caught: the bias block's reference diode
+drawn at L = 4 um fails `preamp_gain`; the reset-plate switch's dummy driven by the
+switch's own phase moves the trip about 15 mV (the model's figure), past the 32-step
+window, and fails `powerup_conversion` (code 1023 for 17 at tt); the code taken from the
+counter at the test instead of the strobe fails `sequencer_bench`; pair A's gate fingers
+wired to pair B's gate line fail LVS. Both configurations end in SIGNOFF PASS. CIWALL
 
 ## Use
 

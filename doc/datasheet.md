@@ -113,13 +113,13 @@ the 10 mismatch samples at tt (`make model`, extracted core). Each term is ramp-
 |---|---|---|---|
 | capacitor ratio | (Csig/Cramp - 1) x 1 V, Csig/Cramp from AC on inam | +0.05 | 0.55 |
 | injection mismatch | the four gates' steps when auto-zero opens, and S1's onto the held plate | +0.20 | 0.22 |
-| latch offset over gain | the latch's threshold from a forced-gate run, over the preamp's gain | +0.10 | 0.21 |
+| latch offset over gain | the latch's threshold from a forced-gate run, over the preamp's gain | +0.08 | 0.21 |
 | pair and tail | the pairs' large-signal remainder and the auto-zero residue | 0.00 | 0.00 |
 | coupling and offset | phase lines, the signal plate's phi1 charge, the outputs onto the gates, the reset sample | -0.36 | 0.04 |
 | hold drift and lag | the floating gates' drift to the strobe, the output's lag behind the staircase | +0.09 | 0.01 |
 | root sum of the sigmas | | | 0.63 |
 
-The model's own trip has a sigma of 0.36 mV over these 10 samples, against 0.38 mV for the
+The model's own trip has a sigma of 0.37 mV over these 10 samples, against 0.38 mV for the
 transistors of the same samples and 0.79 mV for CI's 30 (`trip_sigma`): the capacitor
 ratio dominates, and auto-zero leaves nothing of the pairs' and tails' mismatch at this
 level. The pairs' large-signal transfer appears only with pixel offset: it gives +0.31,
@@ -155,16 +155,16 @@ record on the schematic at gmin 1e-15 tripped within 0.10 mV of the 32-step wind
 
 | figure | noise-free | with noise, one conversion a step |
 |---|---|---|
-| INL, endpoint line, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.1 |
+| INL, endpoint line, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.0 |
 | DNL, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.1 |
 | INL and DNL of the mean column (LSB) | within +-0.004 | within +-0.03 |
-| missing codes | none | 3 codes in 3 of 1000 columns |
+| missing codes | none | 1 code in 1 of 1000 columns |
 | column FPN at pix 1.7 / 1.2 / 0.7 V (mV) | 0.31 / 0.41 / 0.62 | 0.44 at code 501 |
 | conversion gain, mean and sigma | 1.00002, 0.055 % | |
 
 The model is linear in the signal, so its noise-free INL and DNL are zero to the sweep's
 1/8 LSB resolution. With noise, a code can be skipped by chance in a sweep with eight
-conversions a code, which is what the three missing codes are: none is missing without
+conversions a code, which is what the one missing code is: none is missing without
 noise. The column FPN grows toward the dark end of the range (pix 0.7 V) because the
 capacitor ratio's error scales with the signal. Every column reads about 0.2 LSB high on
 average (the offsets' mean and the 0.25 mV lag of the 1 mV staircase).

@@ -223,4 +223,22 @@ column benches at tt unless a corner is named.
   Fix: the ratio term is (Csig/Cramp - 1)(vrst - vsig) with Csig/Cramp from one AC point
   of each plate onto inam (the Miller share cancels in the ratio), and the rest of the
   signal interval's move joins the coupling.
+- **The model's shift fell a fifth short of the transistors' under mismatch.** Over seeds 1 to
+  10 the errors reached -0.23 and +0.21 mV, against 0.03 mV at the corners. A trip deck that
+  saved the gates showed why: the floating gates drift by 7 to 16 uV/us while they are held
+  (mostly ngspice's gmin across the switches' junctions), and they follow the outputs, which
+  sit up to 36 mV from their trip value when the sampling run reads them. Both differ from
+  one offset to the next. Fix: the sampling run holds the ramp for 7 us and reads the gates
+  twice, the model carries their drift to the trip bench's strobe, and an AC run driven at
+  the outputs gives each gate's share of the outputs' move. The errors are now -0.10 to
+  +0.06 mV.
+- **The model lost the trip of a planted fault.** With the S1 dummy driven by the wrong
+  phase the trip moves by about 15 mV, beyond the DC sweep's +-9 mV of ramp and the latch
+  run's staircase, which were centred on the ideal trip. Fix: the sweep spans +-23 mV of
+  ramp, and the latch run's staircase is centred where the static output returns to its
+  auto-zero value.
+- **A planted fault whose row gave no value was not caught.** The S1-dummy fault first named
+  `fpn_shift_tt`; its trip left the trip bench's window, the row had no value, and signoff's
+  faults check, which counts only a row measured and missed, failed. Fix: the fault names
+  `powerup_conversion`, whose window overranges and gives a code error of 1006 LSB.
 

@@ -5,9 +5,11 @@ kept here. Every figure comes from the schematic (`--schematic`) of commit `0b88
 circuit is unchanged at `3adc425`, unless a section names another commit. The schematic is
 the xschem netlists with junction areas and the gain resistor's sidewall estimate. The
 core's and the phase lines' estimated wire loads left the SPICE levels when the core was
-drawn, so these runs have none. No extracted netlist was simulated here. Each record ran in
-a clean export of its commit (`git archive`), with `runs/crossings.toml` and the Makefile
-section added.
+drawn, so these runs have none. Each record ran in a clean export of its commit
+(`git archive`), with `runs/crossings.toml` and the Makefile section added. The sections on
+the model, the conversion sweep and the planted faults are the exception: they ran on the
+extracted core, in the work tree of the commit after `ba98565` with the files of that
+commit, and say so.
 
 ## Mismatch (`make mc`)
 
@@ -131,3 +133,85 @@ The bench list is read from the configuration. `--corner` replaces each row's ow
 so the rows that CI holds at tt alone (`column_typ` with its 20 runs, `power`,
 `fpn_shift_tt`) run at all three. It has not been run. CI runs the same benches at the
 corners that each row names.
+
+## Model (`make model`)
+
+The `model` bench at the three corners and over seeds 1 to 10 at tt, on the extracted core,
+in the work tree of the commit that follows `ba98565` (latch run centred, the DC sweep
+widened to +-23 mV of ramp), then the summary:
+
+    signoff sim signoff/kokcolumncds.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/corners
+    signoff sim signoff/kokcolumncds.toml model --corner tt --samples 10 -j 5 --out build/model/mc
+    python3 model/summary.py build/model build/model/summary.json doc/model_agreement.png
+
+`make model` runs the same three commands on 4 cores. Each run took 5.3 to 6.1 minutes on
+one core, about 4 of them for the trip and sampling transients; the two commands together
+took 18 minutes on 8 cores.
+
+Each run holds the trip deck itself (its transistors' trip, as the `trip` bench measures it),
+then the sampling run, the DC transfers, the forced-gate latch run and the noise runs at
+27 C and 85 C, all on the trip deck's instances in its order. Trip and shifts in mV,
+ramp-referred; transistors against model; the error is the row's figure:
+
+| run | trip, transistors | trip, model | shift 50 / 100, transistors | shift 50 / 100, model | error | fingerprint (uV) |
+|---|---|---|---|---|---|---|
+| tt | +0.1247 | +0.1688 | +0.149 / +0.299 | +0.145 / +0.267 | -0.032 | 0.008 |
+| ss_cold | +0.1239 | +0.1126 | +0.150 / +0.250 | +0.126 / +0.226 | -0.024 | 0.025 |
+| ff_hot | +0.0757 | +0.0091 | +0.150 / +0.300 | +0.161 / +0.296 | +0.011 | 0.001 |
+| seed 1 | +0.0237 | +0.0097 | -0.200 / -0.250 | -0.221 / -0.281 | -0.031 | 0.007 |
+| seed 2 | +0.6256 | +0.6025 | -0.100 / -0.151 | -0.088 / -0.141 | +0.012 | 0.008 |
+| seed 3 | -0.3272 | -0.3370 | -0.150 / -0.449 | -0.117 / -0.429 | +0.033 | 0.007 |
+| seed 4 | +0.2747 | +0.3115 | +0.199 / +0.349 | +0.184 / +0.343 | -0.015 | 0.007 |
+| seed 5 | +0.2247 | +0.2362 | +0.600 / +1.299 | +0.528 / +1.216 | -0.083 | 0.008 |
+| seed 6 | -0.1753 | -0.1408 | +0.200 / +0.449 | +0.101 / +0.369 | -0.099 | 0.009 |
+| seed 7 | -0.3273 | -0.3328 | +0.100 / -0.149 | +0.117 / -0.131 | +0.018 | 0.006 |
+| seed 8 | +0.2238 | +0.2270 | +0.500 / +0.700 | +0.429 / +0.645 | -0.071 | 0.006 |
+| seed 9 | +0.5737 | +0.5359 | -0.500 / -1.250 | -0.440 / -1.215 | +0.060 | 0.007 |
+| seed 10 | -0.4263 | -0.4221 | +0.350 / +0.800 | +0.270 / +0.713 | -0.087 | 0.006 |
+
+The transistors' trips of seeds 1 to 10 equal, to the printed digits, the `trip` bench's
+`trip_mv` for the same seeds in the CI run of commit `f3e416d` (+0.0236983, +0.625594,
+-0.327216, +0.27468, +0.224673, -0.175282, -0.327259, +0.223786, +0.573727, -0.42625 mV),
+so the model bench's trip deck drew each seed as the trip bench did. Within each run, the
+auto-zero operating points of all six runs agreed within 0.025 uV (the last column; the
+bench fails above 10 uV); in seed 1 the outputs there sit 0.16 mV apart, so the check sees the sample's
+mismatch.
+
+Two earlier versions of the model missed by more, both recorded in `doc/failures.md`:
+without the gates' hold drift and the outputs' coupling onto the gates the errors over the
+same seeds reached -0.23 and +0.21 mV, the model's shifts falling about a fifth short of
+the transistors'. The trip-sigma breakdown and the noise table from this run are in
+`doc/datasheet.md`.
+
+## Conversion sweep (`make conv`)
+
+`model/conv.py` on the summary above, 1000 columns, seed 1, eight inputs a LSB, with the 22
+whole-column runs of `build/plots/column` (tt, extracted core, commit `72ac175`'s circuit,
+which `ba98565` keeps) as the transistor points of `doc/transfer.png`:
+
+    make conv COLUMN_RUNS=build/plots/column/spec/column
+
+It took about a minute. The figures are in `doc/datasheet.md`: noise-free INL and DNL
+within the sweep's 1/8 LSB resolution, no missing code without noise and one code skipped
+by noise in one column, column FPN 0.31, 0.41 and 0.62 mV at pix 1.7, 1.2 and 0.7 V.
+
+## Planted faults
+
+Each fault was tried on a clone of the project with its patch applied, before CI ran it:
+
+- `s1_dummy_phase` (the S1 dummy driven by the switch's own phase, `spice/column.spice`):
+  `signoff sim signoff/kokcolumncds.toml trip --corner tt` found no trip inside the
+  bench's +-3 mV window ("q never went high"), so `fpn_shift_tt` had no value. signoff's
+  faults check counts only a row that is measured and missed, and the CI run of `ba98565`
+  failed that check on it. The fault now names `powerup_conversion`: on the same copy
+  `signoff sim signoff/kokcolumncds.toml powerup --corner tt` latched code 1023 (overrange)
+  for an ideal 17, a miss of 1006 LSB.
+  The model bench on the same copy (`signoff sim ... model --corner tt`) printed the model's
+  figures and then failed on the transistors' missing trip, as it must: its S1 injection
+  term rose from -0.43 to +14.59 mV and its trip to +14.5 mV, and its shifts at 50 and
+  100 mV moved from +0.15 and +0.27 mV to +0.59 and +1.24 mV, past the 0.5 mV of
+  `fpn_shift_tt`.
+- `code_at_test` (the code taken from the counter at the test instead of the strobe,
+  `rtl/seq.sv`): `seq_bench` printed `failures = 96800` (2,520 in the 32-step window and
+  94,280 in the 1024-step one).
+
