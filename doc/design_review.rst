@@ -91,7 +91,7 @@ run; each says whether it comes from the schematic or the extracted core.
        dummy closes.
      - ``fpn_shift_tt``, ``fpn_shift_mc``; the model's S1 injection term (``model``). The
        planted fault ``s1_dummy_phase`` (the dummy on the switch's own phase) moves that
-       term from -0.43 to +14.6 mV and fails ``powerup_conversion``.
+       term at tt from -0.38 to +14.6 mV and fails ``powerup_conversion``.
    * - R1
      - The reset sample is taken with the preamp output off balance: 5.3 mV shift at 50 mV.
      - Binding row missed
@@ -111,7 +111,7 @@ run; each says whether it comes from the schematic or the extracted core.
      - ``layout/coupling.py`` on the extracted core (``make pex`` and ``make test``), with
        its tests; the extracted ``trip`` and ``column`` rows. prst's budgets and the
        systematic total (0.85 mV) are met; four other budgets miss and stand in
-       ``signoff/pending``. The extracted column trips 0.1 to 0.7 mV late, so 21 of its 34
+       ``signoff/pending``. The extracted column trips 0.1 to 0.7 mV late, so 23 of its 38
        runs latch one code high, inside the rows' +-1 LSB.
    * - E2
      - A separate block deck cannot share the trip deck's mismatch draw.

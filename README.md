@@ -25,8 +25,9 @@ logic are 1.8 V devices at DVDD 1.62 to 1.98 V. Every block is an xschem leaf ce
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit `c31da58`
-(later commits changed documents and tests only), on 8 cores that a mismatch record shared.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit `ceaf436`
+(later commits changed documents only), with an empty HOME, on 8 cores that nothing else
+used.
 The core (preamp, CMFB, sampler) is its drawn layout, extracted with capacitance by
 `signoff`; the bias, latch, level shifters and the NOR gate stay schematics with junction
 areas; every bench that loads the preamp outputs carries the gain resistor's sidewall as an
@@ -72,7 +73,7 @@ met at the three corners, and its planted layout fault caught.
 On the extracted core the column trips 0.1 to 0.7 mV late, ramp-referred (`decide`'s
 static trip at tt: +0.12, +0.42 and +0.72 mV at pix 0.7, 1.2 and 1.7 V), against
 about 0 mV on the schematic. The 32-step window puts the ideal trip half a step above a
-strobe, so 21 of the 34 column runs latch one code above the ideal. The residue comes from
+strobe, so 23 of the 38 column runs latch one code above the ideal. The residue comes from
 the phase-line and output couplings onto the gates that the coupling report still misses
 (`signoff/pending`); a column-offset correction downstream removes it, but it uses half of
 the rows' +-1 LSB.
@@ -97,7 +98,9 @@ drawn at L = 4 um fails `preamp_gain`; the reset-plate switch's dummy driven by 
 switch's own phase moves the trip about 15 mV (the model's figure), past the 32-step
 window, and fails `powerup_conversion` (code 1023 for 17 at tt); the code taken from the
 counter at the test instead of the strobe fails `sequencer_bench`; pair A's gate fingers
-wired to pair B's gate line fail LVS. Both configurations end in SIGNOFF PASS. CIWALL
+wired to pair B's gate line fail LVS. Both configurations end in SIGNOFF PASS. `.ci/run` took 1912 s (31.9 minutes) on 8 cores in
+that run, just over the 30-minute aim; the model bench's 13 runs of about 6 minutes each
+added most of the time since the last record (1423 s on `f3e416d`).
 
 ## Use
 

@@ -8,7 +8,7 @@ core's and the phase lines' estimated wire loads left the SPICE levels when the 
 drawn, so these runs have none. Each record ran in a clean export of its commit
 (`git archive`), with `runs/crossings.toml` and the Makefile section added. The sections on
 the model, the conversion sweep and the planted faults are the exception: they ran on the
-extracted core, in the work tree of the commit after `ba98565` with the files of that
+extracted core, in the work tree of commit `ceaf436` with the files of that
 commit, and say so.
 
 ## Mismatch (`make mc`)
@@ -137,7 +137,7 @@ corners that each row names.
 ## Model (`make model`)
 
 The `model` bench at the three corners and over seeds 1 to 10 at tt, on the extracted core,
-in the work tree of the commit that follows `ba98565` (latch run centred, the DC sweep
+in the work tree of commit `ceaf436` (latch run centred, the DC sweep
 widened to +-23 mV of ramp), then the summary:
 
     signoff sim signoff/kokcolumncds.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/corners
@@ -187,7 +187,7 @@ the transistors'. The trip-sigma breakdown and the noise table from this run are
 
 `model/conv.py` on the summary above, 1000 columns, seed 1, eight inputs a LSB, with the 22
 whole-column runs of `build/plots/column` (tt, extracted core, commit `72ac175`'s circuit,
-which `ba98565` keeps) as the transistor points of `doc/transfer.png`:
+which `ceaf436` keeps) as the transistor points of `doc/transfer.png`:
 
     make conv COLUMN_RUNS=build/plots/column/spec/column
 
@@ -208,9 +208,9 @@ Each fault was tried on a clone of the project with its patch applied, before CI
   for an ideal 17, a miss of 1006 LSB.
   The model bench on the same copy (`signoff sim ... model --corner tt`) printed the model's
   figures and then failed on the transistors' missing trip, as it must: its S1 injection
-  term rose from -0.43 to +14.59 mV and its trip to +14.5 mV, and its shifts at 50 and
-  100 mV moved from +0.15 and +0.27 mV to +0.59 and +1.24 mV, past the 0.5 mV of
-  `fpn_shift_tt`.
+  term rose from -0.38 mV (tt without the fault) to +14.59 mV and its trip to +14.5 mV,
+  and its shifts at 50 and 100 mV moved from +0.15 and +0.27 mV to +0.59 and +1.24 mV,
+  past the 0.5 mV of `fpn_shift_tt`.
 - `code_at_test` (the code taken from the counter at the test instead of the strobe,
   `rtl/seq.sv`): `seq_bench` printed `failures = 96800` (2,520 in the 32-step window and
   94,280 in the 1024-step one).
