@@ -25,7 +25,6 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 CONVERSIONS = 3
 OFFSET_STEP = 0.05  # V of pixel offset from one conversion to the next
 FINGERPRINT_TOLERANCE = 10e-6  # V
-LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no convergence|"
                    r"unknown (parameter|subckt|model)|could not find", re.I)
 
@@ -77,19 +76,6 @@ def run_ngspice(folder, name, text):
     return log
 
 
-def printed(log, name):
-    """Every 'name = number' line that a run printed, by name; a name wanted and missing fails."""
-    found = {}
-    for line in log.splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                continue
-    return found
-
-
 def wanted(values, names, run):
     missing = [n for n in names if n not in values or not math.isfinite(values[n])]
     if missing:
@@ -130,8 +116,8 @@ def scalars(path, names):
     return values
 
 
-def fingerprint(folder):
-    return scalars(Path(folder) / "fingerprint.txt", [f"fp_{name}" for name in FINGERPRINT_NODES])
+def fingerprint(path):
+    return scalars(path, [f"fp_{name}" for name in FINGERPRINT_NODES])
 
 
 def same_sample(prints):
@@ -413,22 +399,22 @@ def measure(env):
     body, extra, control, names, tconv = trip_and_sampling(circuit, prst, psig)
     log = run_ngspice(folder / "trip", "trip", deck.deck("model: trip and sampling", header, netlist, pdk,
                                                          body, extra, control))
-    prints["trip"] = scalars(folder / "trip" / "fingerprint_trip.txt", [f"fp_{n}" for n in FINGERPRINT_NODES])
-    prints["sampling"] = scalars(folder / "trip" / "fingerprint_sampling.txt", [f"fp_{n}" for n in FINGERPRINT_NODES])
+    prints["trip"] = fingerprint(folder / "trip" / "fingerprint_trip.txt")
+    prints["sampling"] = fingerprint(folder / "trip" / "fingerprint_sampling.txt")
     try:
         transistors = transistor_trips(folder / "trip", log, dvdd)
     except BenchError as error:
         transistors = {"error": str(error)}
-    levels = wanted(printed(log, "trip"), [f"{k}_{n}" for n in range(CONVERSIONS) for k in ("vrst", "vsig", "r0")],
+    levels = wanted(staircase.read_levels(log), [f"{k}_{n}" for n in range(CONVERSIONS) for k in ("vrst", "vsig", "r0")],
                     "trip")
     moments = sampled(folder / "trip", names, tconv)
 
     # TRANSFER
     unit = unit_capacitance(netlist)
     body, extra, control = transfer_run(circuit, moments, dvdd, unit)
-    log = run_ngspice(folder / "transfer", "transfer", deck.deck("model: pair transfers", header, netlist, pdk,
-                                                                 body, extra, control))
-    prints["transfer"] = fingerprint(folder / "transfer")
+    run_ngspice(folder / "transfer", "transfer", deck.deck("model: pair transfers", header, netlist, pdk,
+                                                           body, extra, control))
+    prints["transfer"] = fingerprint(folder / "transfer" / "fingerprint.txt")
     vd_az_static = scalars(folder / "transfer" / "az_static.txt", ["vd_az_static"])["vd_az_static"]
     unit_farad = scalars(folder / "transfer" / "unit.txt", ["unit_f"])["unit_f"]
     transfers = [sweep(folder / "transfer", f"transfer_{n}.txt") for n in range(CONVERSIONS)]
@@ -445,9 +431,9 @@ def measure(env):
     except trip.ModelError:
         centre = moments["trip_level"][0]["inam"]
     body, extra, control = latch_run(circuit, moments["trip_level"][0], centre, ramp_ratio)
-    log = run_ngspice(folder / "latch", "latch", deck.deck("model: latch threshold", header, netlist, pdk,
-                                                           body, extra, control))
-    prints["latch"] = fingerprint(folder / "latch")
+    run_ngspice(folder / "latch", "latch", deck.deck("model: latch threshold", header, netlist, pdk,
+                                                     body, extra, control))
+    prints["latch"] = fingerprint(folder / "latch" / "fingerprint.txt")
     vd_az_forced = scalars(folder / "latch" / "az_forced.txt", ["vd_az_forced"])["vd_az_forced"]
     latch_flip = latch_threshold(folder / "latch", dvdd)
 
@@ -456,15 +442,15 @@ def measure(env):
     for celsius in (27, 85):
         name = f"noise_{celsius}"
         body, extra, control = noise_run(circuit, extracted, celsius, dvdd, levels["vsig_0"])
-        log = run_ngspice(folder / name, name, deck.deck(f"model: noise at {celsius} C", header, netlist, pdk,
-                                                         body, extra, control))
-        prints[name] = fingerprint(folder / name)
+        run_ngspice(folder / name, name, deck.deck(f"model: noise at {celsius} C", header, netlist, pdk,
+                                                   body, extra, control))
+        prints[name] = fingerprint(folder / name / "fingerprint.txt")
         post = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py"), str(folder / name)],
                               capture_output=True, text=True)
         (folder / name / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise BenchError(f"{name}: noise.py failed: {post.stderr.strip()[-300:]}")
-        noise[celsius] = wanted(printed(post.stdout, name), ["in_uv"], name)["in_uv"]
+        noise[celsius] = wanted(staircase.read_levels(post.stdout), ["in_uv"], name)["in_uv"]
         dividers[celsius] = {**scalars(folder / name / "divider_ramp.txt", ["a_ramp"]),
                              **scalars(folder / name / "divider_signal.txt", ["a_signal"])}
         feedback[celsius] = scalars(folder / name / "feedback.txt", [f"k_{g}" for g in deck.GATES])
