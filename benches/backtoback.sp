@@ -75,10 +75,7 @@ aout [phi_azd phi1d s1d s2d phi2d end c9d c8d c7d c6d c5d c4d c3d c2d c1d c0d do
 + [phi_az phi1 s1 s2 phi2 en c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done ovr] to_analog
 
 * CLOCK EDGES
-* A breakpoint at every clock edge keeps ngspice from stepping across one and then taking
-* the step back, which d_cosim cannot follow ("time reversal" in the Icarus shim).
-vedge edge 0 pwl(0 0 5n 1 10n 0) r=0
-redge edge 0 1meg
+.include $ROOT/benches/clock_edges.spice
 
 .control
 save v(pix) v(ramp) v(q) v(done) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)

@@ -60,13 +60,13 @@ alogic [qd] [phi_azd phi1d s1d s2d phi2d end c9d c8d c7d c6d c5d c4d c3d c2d c1d
 aout [phi_azd phi1d s1d s2d phi2d end c9d c8d c7d c6d c5d c4d c3d c2d c1d c0d doned ovrd]
 + [phi_az phi1 s1 s2 phi2 en c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done ovr] to_analog
 
+* CLOCK EDGES
+.include $ROOT/benches/clock_edges.spice
+
 .control
 save i(vavdd) i(vdvdd) v(pix) v(ramp) v(q) v(done) v(ovr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(xdut.outp) v(xdut.outm) v(xdut.xlatch.inp) v(xdut.xlatch.inm)
-* Icarus cannot step back: a step that ngspice rejects after the sequencer has passed a clock
-* edge prints a time-reversal error, which voids the run. A 0.25 ns maximum step keeps
-* rejections rare; at 0.5 ns one ff_hot run met one.
-tran 0.25n 8310n
+tran 0.5n 8310n
 
 * LEVELS THE RUN SIMULATED
 meas tran vrst_v find v(pix) at=4715n

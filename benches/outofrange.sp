@@ -49,10 +49,7 @@ xrramp ramps ramp 0 sky130_fd_pr__res_high_po w=1 l=3
 xdut avdd dvdd 0 iref pix ramp vref phi_az phi1 s1 s2 phi2 en q column
 
 * CLOCK EDGES
-* A breakpoint at every clock edge keeps ngspice from stepping across one and then taking
-* the step back, which d_cosim cannot follow ("time reversal" in the Icarus shim).
-vedge edge 0 pwl(0 0 5n 1 10n 0) r=0
-redge edge 0 1meg
+.include $ROOT/benches/clock_edges.spice
 
 * SEQUENCER
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic.vvp"] delay=0.1n
