@@ -48,12 +48,10 @@ def figures(levels, dvdd):
     ideal = math.ceil((cds - (levels["ramp_first_v"] - levels["r0_v"])) / step - 1e-9)
     window_code = code if levels["ovr_v"] < high else 1023
     error = window_code - ideal
-    trip = levels["ramp_first_v"] + (window_code - 0.5) * step - levels["r0_v"]
     return {
         "code": window_code,
         "ideal_code": ideal,
         "code_error_lsb": error,
-        "conversion_gain": trip / cds if window_code < STEPS and cds > 0.2 else float("nan"),
         "latch_in_low_v": min(levels["latch_in_min"], levels["latch_im_min"]),
         "latch_in_high_v": max(levels["latch_in_max"], levels["latch_im_max"]),
     }
@@ -68,8 +66,7 @@ def main():
         print(f"column.py: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        if not (isinstance(value, float) and math.isnan(value)):
-            print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -33,11 +33,6 @@ def test_sign_of_the_difference():
     assert swapped["ideal_code"] < 0 and swapped["code_error_lsb"] > 17
 
 
-def test_conversion_gain_known():
-    # Trip midway in step 16.5 above a 0.9835 V start: 0.5 V over a 0.5 V difference.
-    assert column.figures(levels(17), 1.8)["conversion_gain"] == pytest.approx(1.0, abs=1e-9)
-
-
 def test_overrange_is_an_error():
     assert column.figures(levels(5, ovr=1.8), 1.8)["code_error_lsb"] == 1023 - 17
 
