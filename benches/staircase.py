@@ -1,6 +1,6 @@
 """Trip points and decisions of the staircase benches, from the strobes a run wrote.
 
-Usage: staircase.py trip|decide, in the run's folder ($SIGNOFF_DIR), which holds
+Usage: staircase.py trip|decide|convgain, in the run's folder ($SIGNOFF_DIR), which holds
 strobes.txt (time, en, q, ramp) and run.log (the levels each conversion simulated).
 """
 
@@ -17,6 +17,8 @@ import wrdata
 SETTLE = 15e-9  # q is read this long after each strobe; the latch decides in under 8 ns
 WINDOW = 1000e-9  # phi2 starts this long into each conversion
 BAND = 0.25e-3  # widest band of ramp over which the decisions may disagree
+OFFSET_STEP = 0.05  # V of pixel offset between the trip bench's conversions
+OFFSET_SLACK = 5e-3
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
@@ -97,13 +99,74 @@ def conversion(table, levels, threshold, number, tconv):
     return found, level(levels, f"r0_{number}") + ideal
 
 
+def conversions(levels):
+    """How many conversions the run printed levels for: vrst_0, vrst_1, ... in order."""
+    count = 0
+    while f"vrst_{count}" in levels:
+        count += 1
+    return count
+
+
+def offset_steps(levels, count):
+    """Each conversion's pixel offset against conversion 0, in whole 50 mV steps, from the
+    reset and signal levels that the run simulated. Both levels must carry the same offset."""
+    steps = []
+    for number in range(count):
+        reset = level(levels, f"vrst_{number}") - level(levels, "vrst_0")
+        signal = level(levels, f"vsig_{number}") - level(levels, "vsig_0")
+        step = round(reset / OFFSET_STEP)
+        if abs(reset - step * OFFSET_STEP) > OFFSET_SLACK or abs(signal - step * OFFSET_STEP) > OFFSET_SLACK:
+            raise ValueError(f"conversion {number} carries {reset * 1e3:.4g} mV of offset on its reset level and "
+                             f"{signal * 1e3:.4g} mV on its signal level, not one multiple of 50 mV")
+        steps.append(step)
+    return steps
+
+
+SHIFT_NAMES = {1: "shift50p_mv", -1: "shift50n_mv", 2: "shift100_mv", -2: "shift100n_mv"}
+
+
 def trip_figures(table, levels, threshold):
+    """Trip of conversion 0, ramp-referred from ideal, and each other conversion's shift from it,
+    named by its offset. shift50_mv is the larger of the two signs' shifts at 50 mV."""
     tconv = level(levels, "tconv_ns") * 1e-9
+    count = conversions(levels)
+    if count < 2:
+        raise ValueError("run.log gives the levels of fewer than two conversions")
+    steps = offset_steps(levels, count)
     trips = []
-    for number in range(3):
+    for number in range(count):
         found, ideal = conversion(table, levels, threshold, number, tconv)
         trips.append((trip(found) - ideal) * 1e3)
-    return {"trip_mv": trips[0], "shift50_mv": trips[1] - trips[0], "shift100_mv": trips[2] - trips[0]}
+    result = {"trip_mv": trips[0]}
+    for number in range(1, count):
+        name = SHIFT_NAMES.get(steps[number])
+        if name is None or name in result:
+            raise ValueError(f"conversion {number} repeats or has no place: {steps[number] * 50} mV of offset")
+        result[name] = trips[number] - trips[0]
+    if "shift50p_mv" not in result:
+        raise ValueError("no conversion carries +50 mV of offset")
+    result["shift50_mv"] = max((result[name] for name in ("shift50p_mv", "shift50n_mv") if name in result), key=abs)
+    return result
+
+
+def convgain_figures(table, levels, threshold):
+    """Static trips of a conversion at a large signal and one at a small signal, each on a fine
+    staircase, and the conversion gain between them: a trip at ramp R0 + G (vrst - vsig) + offset
+    gives G - 1 = (static_0 - static_1) / (signal_0 - signal_1)."""
+    tconv = level(levels, "tconv_ns") * 1e-9
+    if conversions(levels) != 2:
+        raise ValueError("run.log does not give the levels of exactly two conversions")
+    statics, signals = [], []
+    for number in range(2):
+        found, ideal = conversion(table, levels, threshold, number, tconv)
+        statics.append(trip(found) - ideal)
+        signals.append(level(levels, f"vrst_{number}") - level(levels, f"vsig_{number}"))
+    if abs(signals[0] - signals[1]) < 0.1:
+        raise ValueError(f"the two signals differ by {abs(signals[0] - signals[1]) * 1e3:.4g} mV, too little for a gain")
+    error = (statics[0] - statics[1]) / (signals[0] - signals[1])
+    return {"static_trip_0_mv": statics[0] * 1e3, "signal_0_v": signals[0],
+            "static_trip_1_mv": statics[1] * 1e3, "signal_1_v": signals[1],
+            "gain_error_pct": error * 100}
 
 
 def decide_figures(table, levels, threshold):
@@ -133,15 +196,16 @@ def decide_figures(table, levels, threshold):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trip", "decide"):
-        print("usage: staircase.py trip|decide", file=sys.stderr)
+    figures = {"trip": trip_figures, "decide": decide_figures, "convgain": convgain_figures}
+    if len(argv) != 2 or argv[1] not in figures:
+        print("usage: staircase.py trip|decide|convgain", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         threshold = float(os.environ["SIGNOFF_DVDD"]) / 2
         table = read_strobes(folder / "strobes.txt")
         levels = read_levels((folder / "run.log").read_text())
-        result = (trip_figures if argv[1] == "trip" else decide_figures)(table, levels, threshold)
+        result = figures[argv[1]](table, levels, threshold)
     except (OSError, KeyError, ValueError) as error:
         print(f"staircase.py: {error}", file=sys.stderr)
         return 1
