@@ -59,6 +59,17 @@ at tt unless a corner is named.
   0.05 to 0.15 mV and the 100 mV shift to 0.25 mV (limits 0.5 and 1 mV). The pairs now run
   nearer weak inversion, where their large-signal transfers and gate capacitances differ
   more between the two displaced pairs. Not fixed: both rows keep their margin.
+- **The output common mode sat 104 to 260 mV below vocm at ss_cold.** The row
+  `output_common_mode` (`outcm`, extracted core, seeds 1 to 30 at ss_cold) failed in 26 of
+  30 samples, sigma 39 mV; without mismatch the outputs sat 171 mV low. The operating point
+  of the gain bench at ss_cold showed why: the fixed loads gave 8.4 uA against tails of
+  11.8 uA, so the CMFB had to supply 3.4 uA where it is sized for 2.4 uA, its sense pairs were
+  93 % steered and the CMFB-driven loads were out of saturation. The fixed loads fell short
+  for three reasons: the bias block's 2 um PMOS diode carries 7.5 % more current per um than
+  the 8 um loads (another model bin), its cascode ran at a lower current density than the
+  loads' cascodes, so the loads saw 44 mV less drain-source voltage while 75 mV from the
+  edge of saturation, and the 4 um NMOS that fed it gave 5 % less than its share of the
+  reference. The loads also had only 75 mV beyond Vdsat at ss_cold, the tails 141 mV.
 
 ## Latch and level shifter
 
