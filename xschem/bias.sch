@@ -20,67 +20,67 @@ C {lab_pin.sym} 20 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} 20 100 0 1 {name=l13 lab=vss}
 T {diode of the tails, 5 uA; no cascode so it starts alone} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MN1 L=8 W=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l14 lab=vbp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MN1 L=16 W=8.33 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l14 lab=rt}
 C {lab_pin.sym} 220 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 180 100 0 0 {name=l16 lab=iref}
 C {lab_pin.sym} 220 100 0 1 {name=l17 lab=vss}
-T {2.4 uA to the PMOS reference} 240 50 0 0 0.2 0.2 {}
+T {tail replica, 0.207 of a tail: the diode's width, twice its length} 240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=MN1C L=2 W=2.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l313 lab=vbp}
+C {lab_pin.sym} 220 330 0 1 {name=l314 lab=rt}
+C {lab_pin.sym} 180 300 0 0 {name=l315 lab=vbnc}
+C {lab_pin.sym} 220 300 0 1 {name=l316 lab=vss}
+T {tail cascode replica at its current density: rt sits at the tails' drain level} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=MN2 L=8 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l18 lab=vbpc}
 C {lab_pin.sym} 420 130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 380 100 0 0 {name=l20 lab=iref}
 C {lab_pin.sym} 420 100 0 1 {name=l21 lab=vss}
 T {0.6 uA into the vbpc diode} 440 50 0 0 0.2 0.2 {}
-T {PMOS REFERENCE} 0 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MP0 L=4 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {PMOS REFERENCE: a replica of the fixed loads and their cascodes} 0 -540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MP0 L=4 W=1.84 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l22 lab=avdd}
 C {lab_pin.sym} 20 -370 0 1 {name=l23 lab=pc}
 C {lab_pin.sym} -20 -400 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 -400 0 1 {name=l25 lab=avdd}
-T {load density 1.2 uA/um} 40 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP0C L=1 W=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.83 of the replica tail: the CMFB-driven loads carry the rest at balance; 1.82 um carries as much as 2 um of the 8 um loads} 40 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP0C L=1 W=1.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l26 lab=pc}
 C {lab_pin.sym} 20 -170 0 1 {name=l27 lab=vbp}
 C {lab_pin.sym} -20 -200 0 0 {name=l28 lab=vbpc}
 C {lab_pin.sym} 20 -200 0 1 {name=l29 lab=avdd}
-T {wide-swing cascode} 40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=MPC L=16 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {wide-swing cascode at the load cascodes' density, so pc sits where the loads' drains do} 40 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=MPC L=20 W=0.42 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l30 lab=avdd}
 C {lab_pin.sym} 420 -370 0 1 {name=l31 lab=vbpc}
 C {lab_pin.sym} 380 -400 0 0 {name=l32 lab=vbpc}
 C {lab_pin.sym} 420 -400 0 1 {name=l33 lab=avdd}
-T {long diode: vbpc one overdrive below vbp} 440 -450 0 0 0.2 0.2 {}
+T {long diode: loads 190 mV beyond Vdsat at ss_cold} 440 -450 0 0 0.2 0.2 {}
 T {CASCODE, COMMON-MODE AND LATCH LEVELS} 700 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MP3 L=4 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MP3 L=20 W=0.6 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l34 lab=avdd}
 C {lab_pin.sym} 720 -370 0 1 {name=l35 lab=vbnc}
-C {lab_pin.sym} 680 -400 0 0 {name=l36 lab=vbp}
+C {lab_pin.sym} 680 -400 0 0 {name=l36 lab=vbpc}
 C {lab_pin.sym} 720 -400 0 1 {name=l37 lab=avdd}
-T {0.6 uA each} 740 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MNC L=12 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {from vbpc, not vbp: the replica's cascode needs vbnc first} 740 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MNC L=16 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l38 lab=vbnc}
 C {lab_pin.sym} 720 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 680 100 0 0 {name=l40 lab=vbnc}
 C {lab_pin.sym} 720 100 0 1 {name=l41 lab=vss}
-T {long diode: tail keeps 0.3 V} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=MP4 L=4 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {long diode: tails 180 mV beyond Vdsat} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=MP4 L=4 W=0.8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l42 lab=avdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l43 lab=vocm}
 C {lab_pin.sym} 880 -400 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 920 -400 0 1 {name=l45 lab=avdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=MNO1 L=1 W=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=MNO1 L=20 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l46 lab=vocm}
-C {lab_pin.sym} 920 130 0 1 {name=l47 lab=o1}
+C {lab_pin.sym} 920 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l48 lab=vocm}
 C {lab_pin.sym} 920 100 0 1 {name=l49 lab=vss}
-T {input-pair replica at its density} 940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MNO2 L=2 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l50 lab=o1}
-C {lab_pin.sym} 920 330 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 880 300 0 0 {name=l52 lab=o1}
-C {lab_pin.sym} 920 300 0 1 {name=l53 lab=vss}
-T {tail-stack replica drop, tracks Vth} 940 250 0 0 0.2 0.2 {}
+T {long diode in strong inversion: about 2.0 V at every corner} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MP5 L=4 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l54 lab=avdd}
 C {lab_pin.sym} 1120 -370 0 1 {name=l55 lab=vcm2}
@@ -102,8 +102,8 @@ C {lab_pin.sym} 1320 70 0 1 {name=l305 lab=vbc}
 C {lab_pin.sym} 1320 130 0 1 {name=l306 lab=b1}
 C {lab_pin.sym} 1280 100 0 0 {name=l307 lab=vbc}
 C {lab_pin.sym} 1320 100 0 1 {name=l308 lab=vss}
-T {input-cascode gate: pair drains near 1.3 V} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 300 0 0 {name=MNB2 L=2 W=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {input-cascode gate: the pairs keep 0.49 V beyond saturation at every corner} 1340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 300 0 0 {name=MNB2 L=4 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l309 lab=b1}
 C {lab_pin.sym} 1320 330 0 1 {name=l310 lab=vss}
 C {lab_pin.sym} 1280 300 0 0 {name=l311 lab=b1}

@@ -12,13 +12,13 @@ C {ipin.sym} -600 -320 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=avdd}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
 T {SENSE PAIRS: outp and outm each against vocm} 0 -40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MD1 L=2 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MD1 L=3 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l8 lab=sx}
 C {lab_pin.sym} 20 130 0 1 {name=l9 lab=s1}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 20 100 0 1 {name=l11 lab=vss}
-T {strong inversion: low gm keeps the loop crossover near 14 MHz} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MD2 L=2 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {strong inversion, long: crossover 8 to 10 MHz with the pairs balanced} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MD2 L=3 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l12 lab=cmc}
 C {lab_pin.sym} 220 130 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=vocm}
@@ -29,12 +29,12 @@ C {lab_pin.sym} 120 330 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 80 300 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 120 300 0 1 {name=l19 lab=vss}
 T {1.2 uA, a tenth of a preamp tail} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 100 0 0 {name=MD3 L=2 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 100 0 0 {name=MD3 L=3 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l20 lab=sx}
 C {lab_pin.sym} 520 130 0 1 {name=l21 lab=s2}
 C {lab_pin.sym} 480 100 0 0 {name=l22 lab=outm}
 C {lab_pin.sym} 520 100 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MD4 L=2 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MD4 L=3 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l24 lab=cmc}
 C {lab_pin.sym} 720 130 0 1 {name=l25 lab=s2}
 C {lab_pin.sym} 680 100 0 0 {name=l26 lab=vocm}

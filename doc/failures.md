@@ -70,6 +70,27 @@ at tt unless a corner is named.
   loads' cascodes, so the loads saw 44 mV less drain-source voltage while 75 mV from the
   edge of saturation, and the 4 um NMOS that fed it gave 5 % less than its share of the
   reference. The loads also had only 75 mV beyond Vdsat at ss_cold, the tails 141 mV.
+  Fix, in the bias block: the PMOS reference is a replica of the fixed loads fed by a
+  replica of the tails. A copy of the reference diode at twice its length, cascoded at the
+  tails' current density, sinks 0.207 of a tail; it feeds a 1.84 um load replica, which
+  carries as much per um as 2 um of the 8 um loads, under a cascode at the load cascodes'
+  density, so its drain sits where the loads' drains do. The fixed loads then carry 0.83 of
+  the tails and leave the CMFB its balance current (1.9 uA, with a range of 0 to about
+  4 uA a side against a mismatch sigma near 0.35 uA). The load cascodes' gate diode is
+  longer (L = 20 um), vocm comes from one long NMOS diode in strong inversion (1.98 to
+  1.99 V at the three corners, where two stacked diodes gave 1.79 to 2.23 V), the tails'
+  cascode gate line comes from a longer diode fed from vbpc, and the input cascodes' gate
+  from a narrower second diode. At ss_cold (schematic, no mismatch) the loads are now
+  168 mV beyond Vdsat, the load cascodes 231 mV, the tails 172 mV and the tail cascodes
+  291 mV; the row gives -72 to +91 mV over the 30 seeds (sigma 32 mV, schematic core, the
+  sense pairs below included), +4, +4 and -3 mV at tt, ss_cold and ff_hot without mismatch.
+- **The CMFB lost 14 deg of phase margin once its sense pairs sat balanced.** With the
+  shortfall gone the sense pairs no longer ran 80 to 93 % steered, their transconductance
+  rose and, with the extracted loads in `loops`, the crossover went from 9.9 to 11.3 MHz at
+  tt (7.0 to 12.9 MHz at ss_cold) and the margin fell to 52 to 56 deg. The mirror diode on
+  `cmc` also carries less at balance, which lowers the pole there. Fix: sense devices
+  L = 3 um instead of 2 um, for 9.0, 10.4 and 8.2 MHz and 62, 61 and 65 deg at tt, ss_cold
+  and ff_hot.
 
 ## Latch and level shifter
 
