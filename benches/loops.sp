@@ -1,6 +1,8 @@
 * loops: CMFB and auto-zero loop gains by Tian's double injection
 * Both breaks sit inside the drawn core, so this bench wires the core's three cells itself,
-* from their schematics, with estimated wire loads in place of the extraction.
+* from their schematics. Each of the core's nets that no source drives carries its total
+* capacitance from the extraction (build/extracted/core.spice) as a load to ground; make
+* wireloads checks the typed values against a fresh extraction.
 .include $ROOT/build/spice/core.spice
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -25,14 +27,42 @@ lcdc1 cinap coutm 1e12
 lcdc2 cinam coutp 1e12
 lcdc3 cinbp coutp 1e12
 lcdc4 cinbm coutm 1e12
-* estimated wire loads, latch, resistor sidewall
-cwcoutp coutp 0 5f
-cwcoutm coutm 0 5f
-cwcinap cinap 0 3f
-cwcinam cinam 0 3f
-cwcinbp cinbp 0 3f
-cwcinbm cinbm 0 3f
-cwccmc ccmcy 0 3f
+* wire loads of the extracted core, each net's total; checked by benches/wireloads.py
+cwc_cmc ccmcy 0 14.5f
+cwc_inam cinam 0 82.1f
+cwc_inap cinap 0 82.1f
+cwc_inbm cinbm 0 81.8f
+cwc_inbp cinbp 0 81.8f
+cwc_outm coutm 0 13.9f
+cwc_outp coutp 0 13.4f
+cwc_vbc cvbc 0 3.6f
+cwc_vbn cvbn 0 46.0f
+cwc_vbnc cvbnc 0 9.2f
+cwc_vbp cvbp 0 12.9f
+cwc_vbpc cvbpc 0 5.4f
+cwc_vocm cvocm 0 7.3f
+cwc_xcmfb_s1 xccmfb.s1 0 6.5f
+cwc_xcmfb_s2 xccmfb.s2 0 4.9f
+cwc_xcmfb_sx xccmfb.sx 0 6.3f
+cwc_xpreamp_dm xcpreamp.dm 0 29.3f
+cwc_xpreamp_dp xcpreamp.dp 0 28.4f
+cwc_xpreamp_na xcpreamp.na 0 19.3f
+cwc_xpreamp_nb xcpreamp.nb 0 19.0f
+cwc_xpreamp_pm xcpreamp.pm 0 6.3f
+cwc_xpreamp_pp xcpreamp.pp 0 7.7f
+cwc_xpreamp_r1 xcpreamp.r1 0 1.8f
+cwc_xpreamp_r2 xcpreamp.r2 0 1.1f
+cwc_xpreamp_r3 xcpreamp.r3 0 1.1f
+cwc_xpreamp_r4 xcpreamp.r4 0 1.3f
+cwc_xpreamp_r5 xcpreamp.r5 0 17.0f
+cwc_xpreamp_r6 xcpreamp.r6 0 1.1f
+cwc_xpreamp_r7 xcpreamp.r7 0 1.1f
+cwc_xpreamp_r8 xcpreamp.r8 0 2.4f
+cwc_xpreamp_ta xcpreamp.ta 0 19.3f
+cwc_xpreamp_tb xcpreamp.tb 0 17.5f
+cwc_xsampler_prst xcsampler.prst 0 29.2f
+cwc_xsampler_psig xcsampler.psig 0 28.1f
+* latch, resistor sidewall
 vcphi2 cphi2 0 {dvdd}
 xclatch coutp coutm 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
 xcsidewall coutp xcpreamp.r1 xcpreamp.r2 xcpreamp.r3 xcpreamp.r4 xcpreamp.r5 xcpreamp.r6 xcpreamp.r7
@@ -51,14 +81,42 @@ vaprobep asoutp aoutp dc 0 ac 1
 vaprobem asoutm aoutm dc 0 ac 1 180
 iainjp 0 aoutp dc 0 ac 0
 iainjm 0 aoutm dc 0 ac 0 180
-* estimated wire loads, latch in auto-zero, resistor sidewall
-cwaoutp aoutp 0 5f
-cwaoutm aoutm 0 5f
-cwainap ainap 0 3f
-cwainam ainam 0 3f
-cwainbp ainbp 0 3f
-cwainbm ainbm 0 3f
-cwacmc acmc 0 3f
+* wire loads of the extracted core, as above
+cwa_cmc acmc 0 14.5f
+cwa_inam ainam 0 82.1f
+cwa_inap ainap 0 82.1f
+cwa_inbm ainbm 0 81.8f
+cwa_inbp ainbp 0 81.8f
+cwa_outm aoutm 0 13.9f
+cwa_outp aoutp 0 13.4f
+cwa_vbc avbc 0 3.6f
+cwa_vbn avbn 0 46.0f
+cwa_vbnc avbnc 0 9.2f
+cwa_vbp avbp 0 12.9f
+cwa_vbpc avbpc 0 5.4f
+cwa_vocm avocm 0 7.3f
+cwa_xcmfb_s1 xacmfb.s1 0 6.5f
+cwa_xcmfb_s2 xacmfb.s2 0 4.9f
+cwa_xcmfb_sx xacmfb.sx 0 6.3f
+cwa_xpreamp_dm xapreamp.dm 0 29.3f
+cwa_xpreamp_dp xapreamp.dp 0 28.4f
+cwa_xpreamp_na xapreamp.na 0 19.3f
+cwa_xpreamp_nb xapreamp.nb 0 19.0f
+cwa_xpreamp_pm xapreamp.pm 0 6.3f
+cwa_xpreamp_pp xapreamp.pp 0 7.7f
+cwa_xpreamp_r1 xapreamp.r1 0 1.8f
+cwa_xpreamp_r2 xapreamp.r2 0 1.1f
+cwa_xpreamp_r3 xapreamp.r3 0 1.1f
+cwa_xpreamp_r4 xapreamp.r4 0 1.3f
+cwa_xpreamp_r5 xapreamp.r5 0 17.0f
+cwa_xpreamp_r6 xapreamp.r6 0 1.1f
+cwa_xpreamp_r7 xapreamp.r7 0 1.1f
+cwa_xpreamp_r8 xapreamp.r8 0 2.4f
+cwa_xpreamp_ta xapreamp.ta 0 19.3f
+cwa_xpreamp_tb xapreamp.tb 0 17.5f
+cwa_xsampler_prst xasampler.prst 0 29.2f
+cwa_xsampler_psig xasampler.psig 0 28.1f
+* latch in auto-zero, resistor sidewall
 vaaz aaz 0 {dvdd}
 xalatch aoutp aoutm aaz 0 0 aq aqb avcm2 dvdd 0 latch
 xasidewall aoutp xapreamp.r1 xapreamp.r2 xapreamp.r3 xapreamp.r4 xapreamp.r5 xapreamp.r6 xapreamp.r7

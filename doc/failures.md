@@ -75,8 +75,9 @@ at tt unless a corner is named.
   tails' current density, sinks 0.207 of a tail; it feeds a 1.84 um load replica, which
   carries as much per um as 2 um of the 8 um loads, under a cascode at the load cascodes'
   density, so its drain sits where the loads' drains do. The fixed loads then carry 0.83 of
-  the tails and leave the CMFB its balance current (1.9 uA, with a range of 0 to about
-  4 uA a side against a mismatch sigma near 0.35 uA). The load cascodes' gate diode is
+  the tails and leave the CMFB its balance current (1.8 to 2.0 uA a side, with a range of
+  0 to about 3.5 uA); the 32 mV common-mode sigma below is about 0.35 uA a side. The load
+  cascodes' gate diode is
   longer (L = 20 um), vocm comes from one long NMOS diode in strong inversion (1.98 to
   1.99 V at the three corners, where two stacked diodes gave 1.79 to 2.23 V), the tails'
   cascode gate line comes from a longer diode fed from vbpc, and the input cascodes' gate
