@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists copies rtl typ test unit signoff coupling clean
+.PHONY: all netlists copies rtl typ test unit signoff coupling wireloads clean
 
 all: netlists copies rtl layout
 
@@ -17,7 +17,7 @@ typ: all
 	signoff sim signoff/kokcolumncds.toml column --corner tt
 
 # CHECKS
-test: unit signoff coupling
+test: unit signoff coupling wireloads
 	@echo "== signoff/pending"; cat signoff/pending
 
 unit:
@@ -31,6 +31,12 @@ signoff: all
 coupling: layout copies
 	signoff extract signoff/core.toml core
 	python3 layout/coupling.py build/extracted/core.spice
+
+# The loop bench wires the core from its schematics; its typed wire loads must stay within
+# 20 % of each net's total in a fresh extraction.
+wireloads: layout copies
+	signoff extract signoff/core.toml core
+	python3 benches/wireloads.py benches/loops.sp build/extracted/core.spice
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+* no loads
+r1 a 0 1k
