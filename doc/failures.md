@@ -113,6 +113,14 @@ at tt unless a corner is named.
   input nodes float, and the loose tolerance let their charge wander. Fix: `reltol=1e-4` for
   every simulation (`[spice] options`); the same run then decides cleanly.
 
+- **The latch inputs were not reset at ss_cold.** The row `latch_input_reset`
+  (`latch_reset`, whole column, inputs started 100 mV apart in auto-zero) gave 94.0 mV
+  1 ns before phi_az fell at ss_cold, against 0.1 mV; tt and ff_hot reset fully. The reset
+  switches were nfet_01v8 with their gates at DVDD: with the source at vcm2 (1.00 V at
+  ss_cold) a 1.62 V gate is about 0.2 V below the threshold. Every other deck solves its
+  operating point in auto-zero, which puts the inputs at vcm2 whatever the switch, so none
+  saw it.
+
 ## Layout
 
 Figures are from the core extracted with capacitance by signoff (Magic) and simulated in the
