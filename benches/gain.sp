@@ -34,9 +34,10 @@ xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.
 * LATCH INPUT
 * latch in its comparison phase, between strobes
 vlaz latch_az 0 0
+vlazh latch_az_h 0 0
 vphi2 phi2 0 {dvdd}
 ven en 0 0
-xlatch outp outm latch_az phi2 en q qb vcm2 dvdd 0 latch
+xlatch outp outm latch_az latch_az_h phi2 en q qb vcm2 dvdd 0 latch
 
 * BENCH-ONLY DC PATHS
 * Each floating node gets its DC from an ideal inductor, the preamp gates from the output they are

@@ -64,7 +64,7 @@ cwc_xsampler_prst xcsampler.prst 0 29.2f
 cwc_xsampler_psig xcsampler.psig 0 28.1f
 * latch, resistor sidewall
 vcphi2 cphi2 0 {dvdd}
-xclatch coutp coutm 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
+xclatch coutp coutm 0 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
 xcsidewall coutp xcpreamp.r1 xcpreamp.r2 xcpreamp.r3 xcpreamp.r4 xcpreamp.r5 xcpreamp.r6 xcpreamp.r7
 + xcpreamp.r8 coutm 0 sidewall
 
@@ -118,7 +118,7 @@ cwa_xsampler_prst xasampler.prst 0 29.2f
 cwa_xsampler_psig xasampler.psig 0 28.1f
 * latch in auto-zero, resistor sidewall
 vaaz aaz 0 {dvdd}
-xalatch aoutp aoutm aaz 0 0 aq aqb avcm2 dvdd 0 latch
+xalatch aoutp aoutm aaz avdd 0 0 aq aqb avcm2 dvdd 0 latch
 xasidewall aoutp xapreamp.r1 xapreamp.r2 xapreamp.r3 xapreamp.r4 xapreamp.r5 xapreamp.r6 xapreamp.r7
 + xapreamp.r8 aoutm 0 sidewall
 

@@ -18,11 +18,12 @@ xcore outp outm pix ramp vref avdd 0 avdd 0 0 avdd 0 avdd 0 avdd
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5
 + xcore.xpreamp.r6 xcore.xpreamp.r7 xcore.xpreamp.r8 outm 0 sidewall
 * LATCH LOAD
-* in auto-zero, as the sequencer holds it in reset after power-up
+* in auto-zero, as the sequencer holds it in reset after power-up; its reset switches' phase
+* follows AVDD like the core's
 vlaz latch_az 0 pwl(0 0 1u {dvdd})
 vphi2 phi2 0 0
 ven en 0 0
-xlatch outp outm latch_az phi2 en q qb vcm2 dvdd 0 latch
+xlatch outp outm latch_az avdd phi2 en q qb vcm2 dvdd 0 latch
 
 .control
 set wr_singlescale

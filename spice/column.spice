@@ -18,7 +18,7 @@ xlssh sh sh_h sh_hb dvdd avdd vss lshift
 
 xcore outp outm pix ramp vref phi_az_h phi_az_hb phi1_h phi1_hb s1_h s1_hb s2_h s2_hb sh_h sh_hb
 + iref vbnc vbc vbp vbpc vocm avdd vss core
-xlatch outp outm phi_az phi2 en q qb vcm2 dvdd vss latch
+xlatch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd vss latch
 
 * GAIN RESISTOR SIDEWALL
 xsidewall outp xcore.xpreamp.r1 xcore.xpreamp.r2 xcore.xpreamp.r3 xcore.xpreamp.r4 xcore.xpreamp.r5

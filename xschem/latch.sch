@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=outp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=outm}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=phi_az}
+C {ipin.sym} -400 100 0 0 {name=p11 lab=phi_az_h}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=phi2}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
 C {opin.sym} -400 200 0 0 {name=p6 lab=q}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 280 0 2 0 {name=l10 sig_type=std_logic lab=az_b}
 C {lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=az}
 C {lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=dvdd}
-T {reset gate drive} 360 -10 0 0 0.2 0.2 {}
+T {SR clear drive} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=Maz2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 0 {name=l13 sig_type=std_logic lab=az}
 C {lab_pin.sym} 280 120 2 0 {name=l14 sig_type=std_logic lab=az_b}
@@ -93,15 +94,15 @@ T {node cap 14 fF: keeps the coupling ratio} 40 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=Cnode_m model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l55 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 300 730 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mreset_p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=Mreset_p L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l57 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 580 500 2 0 {name=l58 sig_type=std_logic lab=az}
+C {lab_pin.sym} 580 500 2 0 {name=l58 sig_type=std_logic lab=phi_az_h}
 C {lab_pin.sym} 620 530 0 0 {name=l59 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 500 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {long: low leakage, still passes vcm2 at ss_cold} 660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=Mreset_m L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 V NMOS on the AVDD phase: a 1.8 V device at DVDD 1.62 V stays off with its source at vcm2} 660 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 500 0 0 {name=Mreset_m L=0.5 W=0.42 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=l61 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 880 500 2 0 {name=l62 sig_type=std_logic lab=az}
+C {lab_pin.sym} 880 500 2 0 {name=l62 sig_type=std_logic lab=phi_az_h}
 C {lab_pin.sym} 920 530 0 0 {name=l63 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 920 500 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Minput_p L=1.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

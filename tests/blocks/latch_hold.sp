@@ -6,15 +6,17 @@
 * the default gmin puts 1 pS across each junction: about 1.4 mV of false drift here
 .option gmin=1e-15
 
-.subckt latch outp outm phi_az phi2 en q qb vcm2 dvdd vss
+.subckt latch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd vss
 .include build/xschem/latch.spice
 .ends
 
-xlatch outp outm phi_az phi2 en q qb vcm2 dvdd 0 latch
+xlatch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd 0 latch
 vdvdd dvdd 0 {dvdd}
 vbias bias 0 {vcm2}
 rbias bias vcm2 50k
 vphi_az phi_az 0 pwl(0 {dvdd} 400n {dvdd} 400.2n 0)
+* the reset switches' phase, as the column's level shifter makes it
+vphi_az_h phi_az_h 0 pwl(0 {avdd} 400n {avdd} 400.2n 0)
 vphi2 phi2 0 0
 ven en 0 0
 * saturated one way for the whole window, then back to the auto-zero level

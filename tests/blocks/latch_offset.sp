@@ -5,16 +5,18 @@
 * staircase on outp - outm: from +36 mV down by 1.2 mV a strobe, about +12 to -12 mV at the latch inputs
 .param top=0.036 step=0.0012 nsteps=60
 
-.subckt latch outp outm phi_az phi2 en q qb vcm2 dvdd vss
+.subckt latch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd vss
 .include build/xschem/latch.spice
 .ends
 
-xlatch outp outm phi_az phi2 en q qb vcm2 dvdd 0 latch
+xlatch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd 0 latch
 vdvdd dvdd 0 {dvdd}
 vbias bias 0 {vcm2}
 rbias bias vcm2 50k
 
 vphi_az phi_az 0 pwl(0 {dvdd} 400n {dvdd} 400.2n 0)
+* the reset switches' phase, as the column's level shifter makes it
+vphi_az_h phi_az_h 0 pwl(0 {avdd} 400n {avdd} 400.2n 0)
 vphi2 phi2 0 pwl(0 0 420n 0 420.2n {dvdd})
 ven en 0 pulse(0 {dvdd} 500n 0.2n 0.2n 20n 100n {nsteps})
 * zero through phi_az, then the staircase, each step 50 ns before its strobe

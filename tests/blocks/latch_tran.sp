@@ -7,17 +7,19 @@
 .param diff=0.02
 .param high={avdd-0.2} low=0.6 dp={vocm+diff/2} dm={vocm-diff/2}
 
-.subckt latch outp outm phi_az phi2 en q qb vcm2 dvdd vss
+.subckt latch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd vss
 .include build/xschem/latch.spice
 .ends
 
-xlatch outp outm phi_az phi2 en q qb vcm2 dvdd 0 latch
+xlatch outp outm phi_az phi_az_h phi2 en q qb vcm2 dvdd 0 latch
 vdvdd dvdd 0 {dvdd}
 vbias bias 0 {vcm2}
 rbias bias vcm2 50k
 
 * 0.2 ns logic edges; a strobe each 100 ns in phi2, phi_az again at the end to see the clear
 vphi_az phi_az 0 pwl(0 {dvdd} 400n {dvdd} 400.2n 0 1270n 0 1270.2n {dvdd})
+* the reset switches' phase, as the column's level shifter makes it
+vphi_az_h phi_az_h 0 pwl(0 {avdd} 400n {avdd} 400.2n 0 1270n 0 1270.2n {avdd})
 vphi2 phi2 0 pwl(0 0 420n 0 420.2n {dvdd} 1250n {dvdd} 1250.2n 0)
 ven en 0 pulse(0 {dvdd} 500n 0.2n 0.2n 20n 100n 8)
 * outm above outp (q high) twice, then below, then saturated both ways, then back to the first input

@@ -112,14 +112,19 @@ at tt unless a corner is named.
   trip, although the preamp output and the latch inputs were monotonic. The latch's AC-coupled
   input nodes float, and the loose tolerance let their charge wander. Fix: `reltol=1e-4` for
   every simulation (`[spice] options`); the same run then decides cleanly.
-
 - **The latch inputs were not reset at ss_cold.** The row `latch_input_reset`
   (`latch_reset`, whole column, inputs started 100 mV apart in auto-zero) gave 94.0 mV
   1 ns before phi_az fell at ss_cold, against 0.1 mV; tt and ff_hot reset fully. The reset
   switches were nfet_01v8 with their gates at DVDD: with the source at vcm2 (1.00 V at
   ss_cold) a 1.62 V gate is about 0.2 V below the threshold. Every other deck solves its
   operating point in auto-zero, which puts the inputs at vcm2 whatever the switch, so none
-  saw it.
+  saw it. A lower vcm2 would break the input window and starve the StrongARM pair, so vcm2
+  stays near 1 V. Fix: the reset switches are nfet_g5v0d10v5 (W = 0.42 um, L = 0.5 um)
+  driven by `phi_az_h`, the auto-zero phase that the column's level shifter already makes at
+  AVDD, through a new latch port. The row then gives under 1e-7 mV at the three corners.
+  Their channel charge steps both inputs down by 46 to 69 mV when they open (the preamp's
+  own release included; 30 to 65 mV before); the hold drift at ff_hot is -0.09 mV over
+  102 us (`tests/blocks/latch_hold.sp`, gmin 1e-15). At L = 1 um the step was 54 to 92 mV.
 
 ## Layout
 
