@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 -430 0 1 {name=l22 lab=avdd}
 C {lab_pin.sym} 20 -370 0 1 {name=l23 lab=pc}
 C {lab_pin.sym} -20 -400 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 -400 0 1 {name=l25 lab=avdd}
-T {0.83 of the replica tail: the CMFB-driven loads carry the rest at balance; 1.82 um carries as much as 2 um of the 8 um loads} 40 -450 0 0 0.2 0.2 {}
+T {the fixed loads get 0.83 of a tail, the CMFB-driven ones the rest at balance; 1.84 um carries as much as 2 um of the 8 um loads} 40 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP0C L=1 W=1.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l26 lab=pc}
 C {lab_pin.sym} 20 -170 0 1 {name=l27 lab=vbp}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l30 lab=avdd}
 C {lab_pin.sym} 420 -370 0 1 {name=l31 lab=vbpc}
 C {lab_pin.sym} 380 -400 0 0 {name=l32 lab=vbpc}
 C {lab_pin.sym} 420 -400 0 1 {name=l33 lab=avdd}
-T {long diode: loads 190 mV beyond Vdsat at ss_cold} 440 -450 0 0 0.2 0.2 {}
+T {long diode: loads 170 mV beyond Vdsat at ss_cold} 440 -450 0 0 0.2 0.2 {}
 T {CASCODE, COMMON-MODE AND LATCH LEVELS} 700 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MP3 L=20 W=0.6 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l34 lab=avdd}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 720 70 0 1 {name=l38 lab=vbnc}
 C {lab_pin.sym} 720 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 680 100 0 0 {name=l40 lab=vbnc}
 C {lab_pin.sym} 720 100 0 1 {name=l41 lab=vss}
-T {long diode: tails 180 mV beyond Vdsat} 740 50 0 0 0.2 0.2 {}
+T {long diode: tails 170 mV beyond Vdsat} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=MP4 L=4 W=0.8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l42 lab=avdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l43 lab=vocm}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1120 70 0 1 {name=l58 lab=vcm2}
 C {lab_pin.sym} 1120 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1080 100 0 0 {name=l60 lab=vcm2}
 C {lab_pin.sym} 1120 100 0 1 {name=l61 lab=vss}
-T {latch input level, about 0.8 V} 1140 50 0 0 0.2 0.2 {}
+T {latch input level, 0.8 to 1.0 V} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -400 0 0 {name=MP6 L=4 W=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 1 {name=l301 lab=avdd}
 C {lab_pin.sym} 1320 -370 0 1 {name=l302 lab=vbc}

@@ -85,6 +85,8 @@ at tt unless a corner is named.
   168 mV beyond Vdsat, the load cascodes 231 mV, the tails 172 mV and the tail cascodes
   291 mV; the row gives -72 to +91 mV over the 30 seeds (sigma 32 mV, schematic core, the
   sense pairs below included), +4, +4 and -3 mV at tt, ss_cold and ff_hot without mismatch.
+  The gain rose with it at ss_cold (40.1 to 40.5 dB on the extracted core), and the output
+  time constant there with the gain, from 48.7 to 50.0 ns, at its 50 ns budget.
 - **The CMFB lost 14 deg of phase margin once its sense pairs sat balanced.** With the
   shortfall gone the sense pairs no longer ran 80 to 93 % steered, their transconductance
   rose and, with the extracted loads in `loops`, the crossover went from 9.9 to 11.3 MHz at
