@@ -59,6 +59,41 @@ at tt unless a corner is named.
   0.05 to 0.15 mV and the 100 mV shift to 0.25 mV (limits 0.5 and 1 mV). The pairs now run
   nearer weak inversion, where their large-signal transfers and gate capacitances differ
   more between the two displaced pairs. Not fixed: both rows keep their margin.
+- **The output common mode sat 104 to 260 mV below vocm at ss_cold.** The row
+  `output_common_mode` (`outcm`, extracted core, seeds 1 to 30 at ss_cold) failed in 26 of
+  30 samples, sigma 39 mV; without mismatch the outputs sat 171 mV low. The operating point
+  of the gain bench at ss_cold showed why: the fixed loads gave 8.4 uA against tails of
+  11.8 uA, so the CMFB had to supply 3.4 uA where it is sized for 2.4 uA, its sense pairs were
+  93 % steered and the CMFB-driven loads were out of saturation. The fixed loads fell short
+  for three reasons: the bias block's 2 um PMOS diode carries 7.5 % more current per um than
+  the 8 um loads (another model bin), its cascode ran at a lower current density than the
+  loads' cascodes, so the loads saw 44 mV less drain-source voltage while 75 mV from the
+  edge of saturation, and the 4 um NMOS that fed it gave 5 % less than its share of the
+  reference. The loads also had only 75 mV beyond Vdsat at ss_cold, the tails 141 mV.
+  Fix, in the bias block: the PMOS reference is a replica of the fixed loads fed by a
+  replica of the tails. A copy of the reference diode at twice its length, cascoded at the
+  tails' current density, sinks 0.207 of a tail; it feeds a 1.84 um load replica, which
+  carries as much per um as 2 um of the 8 um loads, under a cascode at the load cascodes'
+  density, so its drain sits where the loads' drains do. The fixed loads then carry 0.83 of
+  the tails and leave the CMFB its balance current (1.8 to 2.0 uA a side, with a range of
+  0 to about 3.5 uA); the 32 mV common-mode sigma below is about 0.35 uA a side. The load
+  cascodes' gate diode is
+  longer (L = 20 um), vocm comes from one long NMOS diode in strong inversion (1.98 to
+  1.99 V at the three corners, where two stacked diodes gave 1.79 to 2.23 V), the tails'
+  cascode gate line comes from a longer diode fed from vbpc, and the input cascodes' gate
+  from a narrower second diode. At ss_cold (schematic, no mismatch) the loads are now
+  168 mV beyond Vdsat, the load cascodes 231 mV, the tails 172 mV and the tail cascodes
+  291 mV; the row gives -72 to +91 mV over the 30 seeds (sigma 32 mV, schematic core, the
+  sense pairs below included), +4, +4 and -3 mV at tt, ss_cold and ff_hot without mismatch.
+  The gain rose with it at ss_cold (40.1 to 40.5 dB on the extracted core), and the output
+  time constant there with the gain, from 48.7 to 50.0 ns, at its 50 ns budget.
+- **The CMFB lost 14 deg of phase margin once its sense pairs sat balanced.** With the
+  shortfall gone the sense pairs no longer ran 80 to 93 % steered, their transconductance
+  rose and, with the extracted loads in `loops`, the crossover went from 9.9 to 11.3 MHz at
+  tt (7.0 to 12.9 MHz at ss_cold) and the margin fell to 52 to 56 deg. The mirror diode on
+  `cmc` also carries less at balance, which lowers the pole there. Fix: sense devices
+  L = 3 um instead of 2 um, for 9.0, 10.4 and 8.2 MHz and 62, 61 and 65 deg at tt, ss_cold
+  and ff_hot.
 
 ## Latch and level shifter
 
@@ -79,6 +114,19 @@ at tt unless a corner is named.
   trip, although the preamp output and the latch inputs were monotonic. The latch's AC-coupled
   input nodes float, and the loose tolerance let their charge wander. Fix: `reltol=1e-4` for
   every simulation (`[spice] options`); the same run then decides cleanly.
+- **The latch inputs were not reset at ss_cold.** The row `latch_input_reset`
+  (`latch_reset`, whole column, inputs started 100 mV apart in auto-zero) gave 94.0 mV
+  1 ns before phi_az fell at ss_cold, against 0.1 mV; tt and ff_hot reset fully. The reset
+  switches were nfet_01v8 with their gates at DVDD: with the source at vcm2 (1.00 V at
+  ss_cold) a 1.62 V gate is about 0.2 V below the threshold. Every other deck solves its
+  operating point in auto-zero, which puts the inputs at vcm2 whatever the switch, so none
+  saw it. A lower vcm2 would break the input window and starve the StrongARM pair, so vcm2
+  stays near 1 V. Fix: the reset switches are nfet_g5v0d10v5 (W = 0.42 um, L = 0.5 um)
+  driven by `phi_az_h`, the auto-zero phase that the column's level shifter already makes at
+  AVDD, through a new latch port. The row then gives under 1e-7 mV at the three corners.
+  Their channel charge steps both inputs down by 46 to 69 mV when they open (the preamp's
+  own release included; 30 to 65 mV before); the hold drift at ff_hot is -0.09 mV over
+  102 us (`tests/blocks/latch_hold.sp`, gmin 1e-15). At L = 1 um the step was 54 to 92 mV.
 
 ## Layout
 
