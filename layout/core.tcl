@@ -163,19 +163,24 @@ dev XR res_high_po_0p35 [list l $RLEN nx 9] 4.625 $YR 0 b
 
 # AUTO-ZERO SWITCHES
 # right over the output row; per gate: switch then dummy, in the order of the gate lines (left
-# to right); strips bare of metal1, contacted only where wired: less output to gate coupling
+# to right); strips bare of metal1, contacted only where wired: less output to gate coupling.
+# Each gate's NMOS pair sits right under its PMOS pair, so that the four cells are one cell
+# repeated and every gate sees its phase lines alike.
 set XL 10.5
 set AZ {inbm inbp inap inam}
 set AZL [lindex $AZ 0]
 set AZR [lindex $AZ end]
-set YAZN [expr {[top $N1] + 3.2}]
-set specs {}
-foreach g $AZ {lappend specs XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5 viasrc 0 viadrn 0}}
-row $XL $YAZN b $specs
+set YAZN [expr {[top $N1] + 4.2}]
+set AZPITCH [expr {2 * ([lindex [dsize pfet_g5v0d10v5 {w 2 l 0.5 botc 0 viasrc 0 viadrn 0}] 1] + [lindex [dsize pfet_g5v0d10v5 {w 1 l 0.5 botc 0 viasrc 0 viadrn 0}] 1])}]
+# the block leaves room for a fifth cell's phase drops beside the m2 channels at x 9.4 and 38.6
+set XAZ0 11.9
+foreach g $AZ i {0 1 2 3} {
+    row [expr {$XAZ0 + $i * $AZPITCH}] $YAZN b [list XAZN_$g nfet_g5v0d10v5 {w 1 l 0.5 topc 0 viasrc 0 viadrn 0} XDN_$g nfet_g5v0d10v5 {w 0.5 l 0.5 topc 0 viasrc 0 viadrn 0}]
+}
 set YAZP [expr {[top {XAZN_inap}] + 3.0}]
 set specs {}
-foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5 viasrc 0 viadrn 0}}
-row $XL $YAZP b $specs
+foreach g $AZ {lappend specs XAZP_$g pfet_g5v0d10v5 {w 2 l 0.5 botc 0 viasrc 0 viadrn 0} XDP_$g pfet_g5v0d10v5 {w 1 l 0.5 botc 0 viasrc 0 viadrn 0}}
+row $XAZ0 $YAZP b $specs
 set AZP {}
 foreach g $AZ {lappend AZP XAZP_$g XDP_$g}
 well $AZP
@@ -199,48 +204,124 @@ set YPA [expr {[top XPB] + 3.0}]
 row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
 
 # RESET-PLATE SWITCHES
+# S1 at the left end, its pix strip outermost, so that pix comes straight in from the left lines
+# and never passes the pairs; the phi1 switches to the right, nearest the reset plate's riser.
+# PMOS strips bare of metal1 and the dummy without a top gate contact: pix off prst, s1 and s1_b
+# equal on it
 set YS1 [expr {[top XPA] + 3.0}]
-# PMOS strips bare of metal1 and the dummy without a top gate contact: pix off prst, s1 and s1_b equal on it
-set x [row $XL $YS1 b {XM1RN nfet_g5v0d10v5 {w 1 l 0.5}}]
-row [expr {$x + 2.0}] $YS1 b {XM1RP pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0} XMS1DP pfet_g5v0d10v5 {w 0.84 l 0.5 topc 0 viasrc 0 viadrn 0} XMS1P pfet_g5v0d10v5 {w 1.68 l 0.5 viasrc 0 viadrn 0}}
+set x [row $XL $YS1 b {XMS1P pfet_g5v0d10v5 {w 1.68 l 0.5 viasrc 0 viadrn 0} XMS1DP pfet_g5v0d10v5 {w 0.84 l 0.5 topc 0 viasrc 0 viadrn 0} XM1RP pfet_g5v0d10v5 {w 2 l 0.5 viasrc 0 viadrn 0}}]
 well {XM1RP XMS1P XMS1DP}
-puts "ROWS: N1 $YN1 N2 $YN2 AZN $YAZN AZP $YAZP PB $YPB PA $YPA S1 $YS1 top [top {XM1RP XM1RN}]"
+row [expr {$x + 2.0}] $YS1 b {XM1RN nfet_g5v0d10v5 {w 1 l 0.5}}
+set YS1T [top {XM1RP XM1RN}]
+puts "ROWS: N1 $YN1 N2 $YN2 AZN $YAZN AZP $YAZP PB $YPB PA $YPA S1 $YS1 top $YS1T"
 
 # MIM ARRAY
-# rows bottom up: B- (rst, ref), B+, A+, A- (sig, ramp). Rows 1 and 3 turn their bottom-plate tab
-# down, rows 2 and 4 up, so the ref tabs of rows 2 and 3 share one gap and the rst, sig and
-# ramp tabs face out of the array.
-set CX0 16.4
-set CX1 37.9
-set RY1 [expr {[top {XM1RP XM1RN}] + 9.0 + 8.66}]
-set RY [list 0 $RY1 [expr {$RY1 + 15.6}] [expr {$RY1 + 32.4}] [expr {$RY1 + 48.0}]]
-proc unit {name cx cy o {pars {w 14 l 14}}} {
+# Sixteen 200 fF halves in two columns of eight, each gate's halves and each plate's halves
+# point-symmetric about the array's centre. PLACE lists the rows top to bottom, left then right;
+# ROLE gives each kind its gate and its bottom plate. The reset halves touch only static-bottomed
+# halves; signal and ramp each touch A+ by one side and one diagonal.
+set PLACE {
+    {B+ ref}
+    {B+ rst}
+    {A+ A+}
+    {ramp sig}
+    {sig ramp}
+    {A+ A+}
+    {rst B+}
+    {ref B+}
+}
+set ROLE [dict create A+ {inap vref} sig {inam psig} ramp {inam ramp} B+ {inbp vref} rst {inbm prst} ref {inbm vref}]
+set HALF 10.0
+# each row's bottom-plate tab: up or down, so that halves whose top plates meet face each other with
+# their plain edges; gaps between capm edges by the number of tabs in them
+set TAB {up down up up down down up down}
+set GAP [dict create 0 1.6 1 3.2 2 4.0]
+# columns' capm centres, symmetric about the gate channel's middle track
+set XCH 26.59
+set CXL [expr {$XCH - 9.29}]
+set CXR [expr {$XCH + 9.29}]
+# bottom dummies' capm bottom edge, above the gate bundle's turn
+set YAB [expr {$YS1T + 10.2}]
+set y [expr {$YAB + 2.0 + [dict get $GAP 2]}]
+set CY [dict create]
+for {set r 8} {$r >= 1} {incr r -1} {
+    dict set CY $r [expr {$y + $HALF / 2.0}]
+    set y [expr {$y + $HALF}]
+    if {$r > 1} {
+        set tabs [expr {([lindex $TAB [expr {$r - 2}]] eq "down") + ([lindex $TAB [expr {$r - 1}]] eq "up")}]
+        set y [expr {$y + [dict get $GAP $tabs]}]
+    }
+}
+set YAT [expr {$y + [dict get $GAP 2]}]
+proc unit {name cx cy o {pars {w 10 l 10}}} {
     dev $name cap_mim_m3_1 $pars $cx [expr {$o == 90 ? $cy - 0.73 : $cy + 0.73}] $o
 }
-foreach {i o left right} {1 90 XCB3 XCB4 2 270 XCB1 XCB2 3 90 XCA1 XCA2 4 270 XCA3 XCA4} {
-    unit $left $CX0 [lindex $RY $i] $o
-    unit $right $CX1 [lindex $RY $i] $o
+# tab band of a half: y of its middle, and the via row 0.55 um off the capm edge
+proc band {r {at 0.83}} {
+    global CY TAB HALF
+    set cy [dict get $CY $r]
+    expr {[lindex $TAB [expr {$r - 1}]] eq "up" ? $cy + $HALF / 2.0 + $at : $cy - $HALF / 2.0 - $at}
 }
+set CELLS {}
+set COUNT [dict create]
+for {set r 1} {$r <= 8} {incr r} {
+    foreach role [lindex $PLACE [expr {$r - 1}]] side {L R} cx [list $CXL $CXR] {
+        dict incr COUNT $role
+        set name XC[string map {+ P} $role][dict get $COUNT $role]
+        unit $name $cx [dict get $CY $r] [expr {[lindex $TAB [expr {$r - 1}]] eq "up" ? 270 : 90}]
+        lappend CELLS [list $name $role $r $side $cx [dict get $CY $r]]
+    }
+}
+# drawn placement for the centroid report
+file mkdir build/layout
+set out [open build/layout/array.tsv w]
+foreach cell $CELLS {
+    lassign $cell name role r side cx cy
+    puts $out [join [list $name $role {*}[dict get $ROLE $role] [f $cx] [f $cy]] "\t"]
+}
+close $out
+puts [exec python3 layout/centroid.py build/layout/array.tsv]
 
 # EDGE DUMMIES
-# 2 um capm strips beside each row, top plate tied to the bottom plate
-proc dummy {name cx cy o} {
-    unit $name $cx $cy $o {w 14 l 2}
-    lassign [tp $name 6.0 -0.5] x1 y1
-    lassign [tp $name 7.5 0.5] x2 y2
+# 2 um capm strips on all four sides, top plate tied to the bottom plate and both on vref: one beside
+# each row with its tab outwards, and one above and one below each column, tab inwards. The top and
+# bottom ones span the side strips too and leave the channel open, 0.1 um wider, for the gate lines.
+proc dummy {name cx cy o length} {
+    if {$o == 0 || $o == 180} {
+        dev $name cap_mim_m3_1 [list w 2 l $length] [expr {$o == 0 ? $cx + 0.73 : $cx - 0.73}] $cy $o
+    } else {
+        unit $name $cx $cy $o [list w 2 l $length]
+    }
+    lassign [tp $name 0.0 -0.5] x1 y1
+    lassign [tp $name 1.5 0.5] x2 y2
     r m4 $x1 $y1 $x2 $y2
 }
-foreach {i o} {1 90 2 270 3 90 4 270} {
-    dummy XDL$i [expr {$CX0 - 9.6}] [lindex $RY $i] $o
-    dummy XDR$i [expr {$CX1 + 9.6}] [lindex $RY $i] $o
+set XDL [expr {$CXL - $HALF / 2.0 - 1.6 - 1.0}]
+set XDR [expr {$CXR + $HALF / 2.0 + 1.6 + 1.0}]
+for {set r 1} {$r <= 8} {incr r} {
+    dummy XDL$r $XDL [dict get $CY $r] 180 $HALF
+    dummy XDR$r $XDR [dict get $CY $r] 0 $HALF
 }
+set DLEN [expr {$HALF + 3.5}]
+foreach name {XDTL XDBL} o {90 270} yy [list [expr {$YAT + 1.0}] [expr {$YAB + 1.0}]] {
+    unit $name [expr {$CXL - 1.85}] $yy $o [list w 2 l $DLEN]
+    lassign [tp $name 0.0 -0.5] x1 y1; lassign [tp $name 1.5 0.5] x2 y2; r m4 $x1 $y1 $x2 $y2
+}
+foreach name {XDTR XDBR} o {90 270} yy [list [expr {$YAT + 1.0}] [expr {$YAB + 1.0}]] {
+    unit $name [expr {$CXR + 1.85}] $yy $o [list w 2 l $DLEN]
+    lassign [tp $name 0.0 -0.5] x1 y1; lassign [tp $name 1.5 0.5] x2 y2; r m4 $x1 $y1 $x2 $y2
+}
+set YATOP [expr {$YAT + 2.0}]
 
 # SIGNAL-PLATE SWITCHES
-set YS2 [expr {[lindex $RY 4] + 8.66 + 3.0}]
+# above the signal and ramp lines that cross over the top dummies
+set YXR [expr {$YATOP + 1.6}]
+set YXS [expr {$YXR + 0.8}]
+set YS2 [expr {$YXS + 2.6}]
 set x [row $XL $YS2 b {XM1SN nfet_g5v0d10v5 {w 1 l 0.5} XMS2N nfet_g5v0d10v5 {w 1 l 0.5}}]
 row [expr {$x + 2.0}] $YS2 b {XM1SP pfet_g5v0d10v5 {w 2 l 0.5} XMS2P pfet_g5v0d10v5 {w 2 l 0.5}}
 well {XM1SP XMS2P}
-puts "ARRAY: RY $RY S2 $YS2 top [top {XM1SP}] R [bx XR t]"
+puts "ARRAY: rows [dict values $CY] bottom $YAB top $YATOP S2 $YS2 top [top {XM1SP}] R [bx XR t]"
 
 # WIRING HELPERS
 # m2 runs vertical, m3 horizontal, unless a comment says otherwise
@@ -398,11 +479,16 @@ set YO [expr {[y [sd XMLPC 1]] + 1.0}]
 set YS [y [sd XMSHP 0]]
 set YHP [expr {$RB + 0.4}]
 set YHM [expr {$RB - 0.6}]
-set YJM [expr {[top $N1] + 1.7}]
+set YJM [expr {[top $N1] + 0.7}]
 set XP [x [sd XMSHP 0]]
 set XM [x [sd XMCAM 1]]
-set XPU [bx XAZN_inap l]
-set XMU [x [sd XMSHN 1]]
+# the risers through the auto-zero rows: outp in the gap between the second and third cells,
+# outm in the gap between the third and fourth, each with a dummy on its left and a switch on its
+# right, so that both see the phase gates alike; their legs from the output row run below the
+# phase lines
+set XPU [expr {([bx XDN_inbp r] + [bx XAZN_inap l]) / 2.0}]
+set XMU [expr {([bx XDN_inap r] + [bx XAZN_inam l]) / 2.0}]
+set YJU $YJM
 set XRM 6.4
 set XPA [x [sd XAZN_inbp 0]]
 # outp
@@ -434,8 +520,10 @@ lassign [sd XMCAM 1 -1.4] sx sy
 via 1 $sx $sy
 lassign [sd XMSHN 1] sx sy
 via 1 $sx $sy; wo m2 $XM $sy $sx $sy
-wo m2 $sx $sy $sx $YLM
-vs 2 4 $sx $YLM
+wo m2 $sx $sy $sx $YJU
+wo m2 $sx $YJU $XMU $YJU
+wo m2 $XMU $YJU $XMU $YLM
+vs 2 4 $XMU $YLM
 lassign [gp XMD3 0 1] px py
 via 1 $px $py; wo m2 $XM $py $px $py
 vs 1 4 [rx 7] $YHM
@@ -485,26 +573,26 @@ lab vbc m1 [x [gp XMCAP 1 1]] [y [gp XMCAP 0 1]]
 # joined by m2, then m4 to the gate lines. phi_az and phi_az_b: m3 under the NMOS row and over
 # the PMOS row, joined by m2 in the right channel.
 set OUT {inap outm inam outp inbp outp inbm outm}
-set YQN [y [sd XDN_inap 0]]
+set YQN [expr {[y [sd XDN_inap 0]] + 0.1}]
 set YQP [y [sd XDP_inap 0]]
 set YA1 [expr {[bx XAZN_inap b] - 1.9}]
 set YA2 [expr {[bx XAZN_inap b] - 1.1}]
 set YA3 [expr {[top $AZP] + 0.55}]
 set YA4 [expr {[top $AZP] + 1.35}]
-set XPH 36.5
-set XPHB 37.2
+set XPH 39.3
+set XPHB 40.0
 # GATE BUNDLE
 # gate lines on m4 with vss shields between them, in nine tracks: S G1 S G2 S G3 S G4 S, gates
-# in the order of AZ. From the array's central channel (pitch 0.65) they turn right above the
+# in the order of AZ. From the array's central channel (pitch 0.7) they turn right above the
 # reset-plate switches, come down right of the pairs (pitch 0.7), turn left over the
 # auto-zero switches and drop, each between its switch's two phase drops.
 set NT 9
-set XC0 23.99
+set XC0 [expr {$XCH - 4 * 0.7}]
 set XB0 35.7
 for {set k 0} {$k < $NT} {incr k} {
-    set TC($k) [expr {$XC0 + 0.65 * $k}]
+    set TC($k) [expr {$XC0 + 0.7 * $k}]
     set TB($k) [expr {$XB0 + 0.7 * $k}]
-    set TW($k) [expr {$k % 2 ? 0.4 : 0.3}]
+    set TW($k) 0.3
 }
 set GK [dict create]
 foreach g $AZ k {1 3 5 7} {dict set GK $g $k}
@@ -515,11 +603,13 @@ set XD [dict create]
 foreach g $AZ {dict set XD $g [expr {([x [gp XAZP_$g 0 1]] + [x [gp XDP_$g 0 1]]) / 2.0}]}
 foreach g $AZ {
     set yo [expr {[dict get $OUT $g] eq "outp" ? $YLP : $YLM}]
+    # both risers span the gap between the rows whichever bus they join, so that outp and outm
+    # pass the phase gates alike
     lassign [sd XAZN_$g 0] sx sy
-    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $YLM; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
     lassign [sd XAZP_$g 0] sx sy
     set sy [expr {$sy - 0.4}]
-    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $yo; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
+    lc $sx $sy; via 1 $sx $sy; v2 $sx $sy $YLP; vs 2 [expr {$yo == $YLM ? 4 : 3}] $sx $yo
     foreach n [list XAZN_$g XDN_$g XDN_$g] k {1 0 1} {lc [x [sd $n $k]] $YQN}
     foreach n [list XAZP_$g XDP_$g XDP_$g] k {1 0 1} {lc [x [sd $n $k]] $YQP}
     h1 $YQN [x [sd XAZN_$g 1]] [x [sd XDN_$g 1]]
@@ -541,11 +631,32 @@ foreach g $AZ {
 }
 # each output bus from its leftmost to its rightmost switch
 wo m3 [x [sd XAZN_inbp 0]] $YLP [x [sd XAZP_inam 0]] $YLP
-wo m4 [x [sd XAZN_$AZL 0]] $YLM $XMU $YLM
-r m4 [expr {[x [sd XAZP_inap 0]] - 0.25}] [expr {$YLM - 0.205}] [expr {$XMU + 0.25}] [expr {$YLM + 0.205}]
+set xe [tcl::mathfunc::max $XMU [x [sd XAZN_inap 0]] [x [sd XAZP_inap 0]]]
+wo m4 [x [sd XAZN_$AZL 0]] $YLM $xe $YLM
+r m4 [expr {[x [sd XAZP_inap 0]] - 0.25}] [expr {$YLM - 0.205}] [expr {$xe + 0.25}] [expr {$YLM + 0.205}]
+# dummy phase drops where a fifth cell would stand on either side: the end cells get the
+# neighbours that the inner ones have
+set dl [expr {-$AZPITCH}]
+set dr [expr {4 * $AZPITCH}]
+foreach {n s d yl} [list XDN -1 $dl $YA2 XDP 1 $dl $YA4 XAZN -1 $dr $YA1 XAZP 1 $dr $YA3] {
+    lassign [gp ${n}_$AZL 0 $s] px py
+    set px [expr {$px + $d}]
+    v2 $px $py $yl; via 2 $px $yl
+}
+# OUTPUT PHASE BALANCE
+# Phase charge that reaches an output while its switches are still closed reaches the two gates on
+# it, and outp's gates and outm's gates act on the trip with opposite signs. The end cells' dummy
+# drops are bare metal, so outp, whose cells both have a real dummy device on their left, takes
+# more phi_az_b than outm. A phi_az_b stub under the outm bus's left end, left of the cells, evens
+# the two outputs out.
+set OUTSTUBB 0.25
+lassign [gp XDN_$AZL 0 -1] px py
+set px [expr {$px + $dl}]
+v2 $px $py $YLM; via 2 $px $YLM
+h3 $YLM [expr {$px - $OUTSTUBB}] [expr {$px + 2.0}]
 h3 $YA1 [x [gp XAZN_$AZL 0 -1]] $XPH
-h3 $YA4 [x [gp XDP_$AZL 0 1]] $XPH
-h3 $YA2 [x [gp XDN_$AZL 0 -1]] $XPHB
+h3 $YA4 [expr {[x [gp XDP_$AZL 0 1]] + $dl}] $XPH
+h3 $YA2 [expr {[x [gp XDN_$AZL 0 -1]] + $dl}] $XPHB
 h3 $YA3 [x [gp XAZP_$AZL 0 1]] $XPHB
 v2 $XPH $YA1 $YA4
 v2 $XPHB $YA2 $YA3
@@ -603,45 +714,62 @@ set LX [dict create vref 1.6 pix 2.4 phi1 3.2 phi1_b 4.0]
 proc lx {n} {global LX; dict get $LX $n}
 
 # RESET-PLATE SWITCHES
-# prst: m1 link over the PMOS strips, m2 from the NMOS, m3 up to the rst plate; the phase
-# lines leave on m3 under the row, vref on m3 over it
+# prst: m1 link over the PMOS strips, m2 risers to YPR and along it to the spine that comes down
+# the gate channel. phi1 lines on m3 under the row, with a vss shield between them and pair A's
+# gate straps; vref on m3 over the row; pix on m3 straight in from the left to S1's outer strip.
 set YC1 [expr {[top {XPA}] + 0.8}]
 set YC2 [expr {[top {XPA}] + 1.6}]
 set YC3 [expr {[top {XPA}] + 2.4}]
 set YL [expr {[y [sd XMS1DP 0]] - 0.1}]
-h1 $YL [x [sd XM1RP 1]] [x [sd XMS1DP 0]]
-set xm [bx XMS1P l]
-set yt [expr {[y [sd XMS1P 0]] + 0.5}]
-h1 $YL [x [sd XMS1DP 1]] $xm
+h1 $YL [x [sd XMS1DP 1]] [x [sd XM1RP 0]]
+set xm [bx XMS1P r]
+set yt [expr {[y [sd XMS1P 1]] + 0.5}]
+h1 $YL $xm [x [sd XMS1DP 0]]
 w m1 0.23 $xm $YL $xm $yt
-h1 $yt $xm [x [sd XMS1P 0]]
-lc [x [sd XMS1P 0]] $yt
-set XPR [x [sd XMS1DP 1]]
-set YVR [expr {[top {XM1RP}] + 1.05}]
-set YPR [expr {[top {XM1RP}] + 2.05}]
-set YPL [expr {$RY1 - 8.66 + 0.3}]
-via 1 $XPR $YL; v2 $XPR $YL $YPR; via 2 $XPR $YPR
-via 1 [x [sd XMS1DP 0]] $YL; v2 [x [sd XMS1DP 0]] $YL $YPR
-w m3 0.4 $XPR $YPR $XPR $YPL
-lassign [sd XM1RN 1] sx sy
-set sy [expr {$sy - 0.2}]
-via 1 $sx $sy; v2 $sx $sy $YPR; w m2 0.3 $sx $YPR $XPR $YPR
+h1 $yt [x [sd XMS1P 1]] $xm
+lc [x [sd XMS1P 1]] $yt
+set XPR [x [sd XMS1DP 0]]
+set YVR [expr {$YS1T + 1.05}]
+set YPR [expr {$YS1T + 2.05}]
+foreach n {XMS1DP XMS1DP} k {0 1} {
+    set sx [x [sd $n $k]]
+    via 1 $sx $YL; v2 $sx $YL $YPR
+}
 lassign [sd XM1RN 0] sx sy
+set sy [expr {$sy - 0.2}]
+via 1 $sx $sy; v2 $sx $sy $YPR
+w m2 0.3 $XPR $YPR $XCH $YPR
+lassign [sd XM1RN 1] sx sy
 drop $sx [expr {$sy - 0.2}] $YVR
-lassign [sd XM1RP 0] sx sy
+lassign [sd XM1RP 1] sx sy
 drop $sx [expr {$sy + 0.4}] $YVR
-h3 $YVR [lx vref] $sx
+h3 $YVR [lx vref] [x [sd XM1RN 1]]
 via 2 [lx vref] $YVR
 lassign [gp XM1RN 0 -1] px py; drop $px $py $YC2; h3 $YC2 [lx phi1] $px; via 2 [lx phi1] $YC2
 lassign [gp XM1RP 0 -1] px py; drop $px $py $YC3; h3 $YC3 [lx phi1_b] $px; via 2 [lx phi1_b] $YC3
-foreach p [list [sd XM1RP 1] [sd XMS1DP 0] [sd XMS1DP 1]] {lc [x $p] $YL}
-lc [x [sd XM1RP 0]] [expr {[y [sd XM1RP 0]] + 0.4}]
-lassign [sd XMS1P 1] sx sy; lc $sx [expr {$sy - 0.75}]; drop $sx [expr {$sy - 0.75}] $YC1; h3 $YC1 [lx pix] $sx; via 2 [lx pix] $YC1
+foreach p [list [sd XM1RP 0] [sd XMS1DP 0] [sd XMS1DP 1]] {lc [x $p] $YL}
+lc [x [sd XM1RP 1]] [expr {[y [sd XM1RP 1]] + 0.4}]
+lassign [sd XMS1P 0] sx sy
+set YPX [expr {$sy - 0.75}]
+lc $sx $YPX; up3 $sx $YPX; h3 $YPX [lx pix] $sx; via 2 [lx pix] $YPX
 lab s1_b m1 [x [gp XMS1P 0 -1]] [y [gp XMS1P 0 -1]]
+# s1_b stub under S1's reset-plate strip: S1 alone couples s1_b onto prst less than the dummy
+# couples s1, and the two lines swing equal and opposite after S1 opens
+set S1STUB 0.41
+lassign [gp XMS1P 0 -1] px py; w m1 0.23 $px $py [expr {$px + $S1STUB}] $py
 lab s1 m1 [x [gp XMS1DP 0 -1]] [y [gp XMS1DP 0 -1]]
-lassign [ring XMS1P r] rx
-set yy [expr {[y [sd XMS1P 0]] + 0.1}]
+lassign [ring XM1RP r] rx
+set yy [expr {[y [sd XM1RP 0]] + 0.1}]
 lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
+# shield over pair A's top gate straps, from the left lines on, tied to the pair's guard ring
+set xs1 [expr {[lx phi1_b] + 0.6}]
+set xs2 [expr {[dict get $GL inam] + 0.6}]
+h3 $YC1 $xs1 $xs2
+w m2 0.4 $xs1 $YC1 $xs2 $YC1
+foreach t {-0.9 0.9} {
+    lassign [ring XPA t $t] rx ry
+    lc $rx $ry; up3 $rx $ry; w m3 0.3 $rx $ry $rx $YC1; via 2 $rx $YC1
+}
 
 # SIGNAL-PLATE SWITCHES
 set YLN [y [sd XM1SN 1]]
@@ -655,7 +783,7 @@ via 1 $XSN $YLN; v2 $XSN $YLN $YSG
 via 1 $XSP $YLS; v2 $XSP $YLS $YSG
 w m2 0.3 $XSN $YSG $XSP $YSG
 via 2 $XSN $YSG
-w m3 0.4 $XSN $YSG $XSN [expr {[lindex $RY 4] + 8.5}]
+w m3 0.4 $XSN $YSG $XSN $YXS
 set YV2 [expr {[top {XM1SP}] + 0.65}]
 set YX2 [expr {[top {XM1SP}] + 1.45}]
 lassign [sd XM1SN 0] sx sy; drop $sx [expr {$sy - 0.3}] $YV2
@@ -676,73 +804,141 @@ set yy [expr {[y [sd XMS2P 0]] + 0.3}]
 lc $rx $yy; up3 $rx $yy; h3 $yy $rx $XAV; via 2 $XAV $yy
 v2 $XAV $YAV $yy
 lab avdd m2 $XAV [expr {$yy - 1.0}]
-foreach n {vref pix phi1 phi1_b} y1 [list $YVR $YC1 $YC2 $YC3] y2 [list $YV2 $YX2 $YP1 $YP2] {
-    v2 [lx $n] $y1 $y2
-    via 2 [lx $n] $y2
-    lab $n m2 [lx $n] [expr {$y2 - 1.0}]
+# LEFT LINES UP THE STRIP
+# m2, hopping on m3 over the resistor's head links, whose m2 they would otherwise cut
+set RH1 [expr {$RT - 1.4}]
+set RH2 [expr {$RT + 1.4}]
+foreach n {vref pix phi1 phi1_b} y1 [list $YVR $YPX $YC2 $YC3] y2 [list $YV2 $YX2 $YP1 $YP2] {
+    set xl [lx $n]
+    if {$y2 > $RH2} {
+        v2 $xl $y1 $RH1; via 2 $xl $RH1; w m3 0.3 $xl $RH1 $xl $RH2; via 2 $xl $RH2; v2 $xl $RH2 $y2
+    } else {
+        v2 $xl $y1 $y2
+    }
+    via 2 $xl $y2
+    lab $n m2 $xl [expr {$y2 - 1.0}]
 }
 
 # ARRAY WIRING
-set DX [expr {$CX1 - 32.0}]
-# ref tabs of rows 2 and 3 with the dummies' tabs, to the vref line: m4 beside the array, m3
-# under the gate channel
-set YT23 [expr {[lindex $RY 2] + 8.4}]
-r m4 [expr {[lx vref] - 0.3}] [expr {$YT23 - 0.24}] 23.54 [expr {$YT23 + 0.24}]
-r m4 [expr {$CX1 - 7.14}] [expr {$YT23 - 0.24}] [expr {42.7 + $DX}] [expr {$YT23 + 0.24}]
-r m3 23.0 [expr {$YT23 - 0.24}] [expr {$CX1 - 6.6}] [expr {$YT23 + 0.24}]
-vs 2 4 [lx vref] $YT23
-# row 1: ref unit's tab to the right dummy's
-set YT1 [expr {$RY1 - 8.4}]
-r m4 [expr {39.0 + $DX}] [expr {$YT1 - 0.24}] [expr {40.6 + $DX}] [expr {$YT1 + 0.24}]
-# dummies' bottom plates joined up the edges
-foreach x1 [list 5.8 [expr {40.6 + $DX}]] {
-    foreach i {1 3} {
-        set yy [expr {[lindex $RY $i] + 7.0}]
-        r m3 $x1 $yy [expr {$x1 + 2.0}] [expr {$yy + 1.6}]
+# All under the array but the gate lines: m2 for vref and prst, m1 for the signal and ramp plates'
+# way out, each reaching its halves' tab bands by via2. vref: the dummies form a ring on m3, fed
+# from the left lines, and one m2 spine under each column reaches its vref halves.
+set XSL [expr {$CXL - 4.2}]
+set XSR [expr {$CXR + 4.2}]
+set XRL [expr {$XDL - 1.0 - 1.66}]
+set XRR [expr {$XDR + 1.0 + 1.66}]
+r m3 $XRL [expr {$YAB - 0.2}] [expr {$XRL + 0.5}] [expr {$YATOP + 0.2}]
+r m3 [expr {$XRR - 0.5}] [expr {$YAB - 0.2}] $XRR [expr {$YATOP + 0.2}]
+foreach yy [list $YAB $YAT] {
+    r m3 $XRL $yy [expr {$XDL - 0.9}] [expr {$yy + 2.0}]
+    r m3 [expr {$XDR + 0.9}] $yy $XRR [expr {$yy + 2.0}]
+}
+set YFEED [dict get $CY 8]
+h3 $YFEED [lx vref] [expr {$XRL + 0.3}]
+via 2 [lx vref] $YFEED
+set YB1 [expr {$YAB + 2.0 + 0.55}]
+set YB2 [expr {$YAT - 0.55}]
+foreach xs [list $XSL $XSR] {
+    v2 $xs $YB1 $YB2
+    via 2 $xs $YB1; via 2 $xs $YB2
+}
+set YTOPBUS [expr {[dict get $CY 1] + $HALF / 2.0 + 2.0}]
+w m2 0.3 $XSL $YTOPBUS $XSR $YTOPBUS
+# the signal and ramp plates' lines outside the side dummies: ramp outermost on the left, signal
+# outermost on the right, so that each signal half's way out mirrors a ramp half's
+set XOUT [dict create L [dict create ramp 8.6 psig 9.3] R [dict create ramp [expr {2 * $XCH - 9.3}] psig [expr {2 * $XCH - 8.6}]]]
+set PRST {}
+foreach cell $CELLS {
+    lassign $cell name role r side cx cy
+    lassign [dict get $ROLE $role] gate plate
+    set yb [band $r 0.55]
+    switch $plate {
+        vref {via 2 [expr {$side eq "L" ? $XSL : $XSR}] $yb}
+        prst {
+            set xv [expr {$side eq "L" ? $cx + 4.4 : $cx - 4.4}]
+            via 2 $xv $yb; w m2 0.3 $xv $yb $XCH $yb
+            lappend PRST $yb
+        }
+        default {
+            set xv [expr {$side eq "L" ? $cx - 2.7 : $cx + 2.7}]
+            set xo [dict get $XOUT $side $plate]
+            vs 1 3 $xv $yb; h1 $yb $xv $xo; via 1 $xo $yb
+        }
     }
 }
-# ramp tab
-set YT4 [expr {[lindex $RY 4] + 8.4}]
-r m4 [expr {$CX1 - 3.0}] [expr {$YT4 - 0.24}] [expr {$CX1 + 3.0}] [expr {$YT4 + 0.24}]
-lab ramp m4 $CX1 $YT4
+v2 $XCH $YPR [tcl::mathfunc::max {*}$PRST]
+set YOUT [band 5 0.55]
+foreach side {L R} {
+    dict for {plate xo} [dict get $XOUT $side] {
+        set yo [expr {$plate eq "ramp" ? $YXR : $YXS}]
+        v2 $xo $YOUT $yo; via 2 $xo $yo
+    }
+}
+h3 $YXR [dict get $XOUT L ramp] [dict get $XOUT R ramp]
+h3 $YXS [dict get $XOUT L psig] [dict get $XOUT R psig]
+lab ramp m3 [expr {[dict get $XOUT R ramp] - 1.0}] $YXR
 
-# GATE LINES
-# row i's left top plate reaches its track G_i on m4 (row 4 joins its right plate too); rows 1
-# to 3 join their right plates by m5 over the channel, with both via4 off the MIM contacts.
-# Shield S_j starts under row j+1's stub.
-set XR0 [expr {$CX1 - 6.805}]
-set XRV [expr {$TC([expr {$NT - 1}]) + 0.15 + 0.3 + 0.59}]
-foreach g $AZ i {1 2 3 4} {
-    set yr [lindex $RY $i]
-    set k [dict get $GK $g]
-    set YT($k) $yr
-    set YT([expr {$k + 1}]) [expr {$yr - 1.1}]
-    if {$i == 4} {
-        r m4 23.0 [expr {$yr - 0.4}] [expr {$XR0 + 0.3}] [expr {$yr + 0.4}]
-    } else {
-        set xv [expr {$TC($k) - 0.39}]
-        r m4 23.0 [expr {$yr - 0.4}] [expr {$TC($k) + 0.2}] [expr {$yr + 0.4}]
-        r m4 [expr {$XRV - 0.59}] [expr {$yr - 0.59}] [expr {$XR0 + 0.3}] [expr {$yr + 0.59}]
-        via 4 $xv $yr
-        via 4 $XRV $yr
-        w m5 1.6 $xv $yr $XRV $yr
-    }
+# PIX COMPENSATION
+# S1 couples pix onto the held reset plate inside the device (about 0.09 fF, acting on 219 fF). A
+# pix stub beside a B+ half's top plate gives the same trip shift with the other sign (about
+# 0.16 fF, acting on 400 fF), at every signal and corner. It comes in on m4 through the gap
+# between the side dummies of rows 1 and 2 and runs down the outer edge of the row-2 half, with
+# the dummy's vref plates behind it.
+set PIXSTUB 3.25
+set yg [expr {([dict get $CY 1] + [dict get $CY 2]) / 2.0}]
+set xg [expr {$CXL - $HALF / 2.0 - 0.8}]
+vs 2 4 [lx pix] $yg
+w m4 0.3 [lx pix] $yg $xg $yg
+w m4 0.3 $xg $yg $xg [expr {$yg - $PIXSTUB}]
+
+# GATE CHANNEL
+# Nine m3 tracks between the columns, S G1 S G2 S G3 S G4 S with the gates in the order of AZ,
+# each running the channel's whole height so that it passes every half alike; vss shields between
+# them, the middle one over the prst spine. Each half's top plate reaches its track by an m4 stub,
+# a left half's 0.8 um above its row's middle and a right half's as far below, so that two stubs
+# of one row never meet.
+set NT 9
+set YTRK0 [expr {$YAB - 1.6}]
+set YTRK1 [expr {[dict get $CY 1] + $HALF / 2.0 + 0.3}]
+set GK [dict create]
+foreach g $AZ k {1 3 5 7} {dict set GK $g $k}
+# odd and even tracks go up to m4 at heights 0.8 um apart, so that no two via pads stand side by side
+for {set k 0} {$k < $NT} {incr k} {
+    set xt $TC($k)
+    set YUP($k) [expr {$YTRK0 + ($k % 2 ? 0.8 : 0.0)}]
+    w m3 0.3 $xt $YUP($k) $xt $YTRK1
+    via 3 $xt $YUP($k)
 }
-set YT(0) [expr {$RY1 - 1.1}]
-# turns: right above the reset-plate switches (leftmost lowest), left over the auto-zero
-# switches (leftmost highest)
-set YJ0 [expr {[lindex $RY 1] - 8.66 - 0.3 - 6.0}]
+# TRIM
+# inbm's line below the array is the longest of the four, since its drop is the leftmost; a vss
+# plate on m2 under inam's track makes up the difference between the two active gates
+set xt $TC([dict get $GK inam])
+set TRIM 42.0
+# plate, kept below the signal and ramp halves' rows so that the prst spine still sees them alike
+set xs $TC(8)
+set y1 [expr {$YS1T + 2.7 + 0.7 * 7 + 0.6}]
+r m2 [expr {$xt - 0.9}] $y1 [expr {$xs + 0.15}] [expr {$y1 + $TRIM}]
+via 2 $xs [expr {$YTRK0 + 1.2}]
+foreach cell $CELLS {
+    lassign $cell name role r side cx cy
+    set xt $TC([dict get $GK [lindex [dict get $ROLE $role] 0]])
+    set xp [expr {$side eq "L" ? $cx + 4.6 : $cx - 4.6}]
+    set ys [expr {$side eq "L" ? $cy + 0.8 : $cy - 0.8}]
+    w m4 0.4 $xp $ys $xt $ys
+    via 3 $xt $ys
+}
+
+# GATE BUNDLE BELOW THE ARRAY
+# the channel's tracks go up to m4 under the array, turn right above the reset-plate switches
+# (leftmost lowest) and left over the auto-zero switches (leftmost highest)
+set YJ0 [expr {$YS1T + 2.7}]
 set YH0 [expr {$YA4 + 0.95}]
 set YSV [expr {[y [ring XPB b]] - 0.2}]
-set XTR [expr {$TB(0) - 0.65}]
-set YTR [expr {$YH0 + 29.27}]
-set YE3 [expr {[lindex $RY 3] - 1.9}]
 for {set k 0} {$k < $NT} {incr k} {
     set wd $TW($k)
     set yj [expr {$YJ0 + 0.7 * $k}]
     set yh [expr {$YH0 + 0.7 * ($NT - 1 - $k)}]
-    set yt [expr {$k == 3 ? $YE3 : ($k == 4 ? $YE3 + 0.65 : $YT($k))}]
-    w m4 $wd $TC($k) $yt $TC($k) $yj
+    w m4 $wd $TC($k) $YUP($k) $TC($k) $yj
     w m4 $wd $TC($k) $yj $TB($k) $yj
     w m4 $wd $TB($k) $yj $TB($k) $yh
     if {$k % 2} {
@@ -759,29 +955,10 @@ for {set k 0} {$k < $NT} {incr k} {
         } else {
             set xe [expr {[dict get $XD [lindex $AZ [expr {$k / 2 - 1}]]] + 0.7}]
         }
-        # S0's leg leaves a gap for the trim line, whose shield takes S0 to vss
-        if {$k == 0} {
-            w m4 $wd [expr {$XTR - 0.65}] $yh $xe $yh
-        } else {
-            w m4 $wd $TB($k) $yh $xe $yh
-            via 3 $TB($k) $YSV
-        }
+        w m4 $wd $TB($k) $yh $xe $yh
+        via 3 $TB($k) $YSV
     }
 }
-# TRIM LINE
-# inbm's line is the shortest of the four; a dead end inside the bundle's corner, shielded like
-# the bundle, brings its capacitance to that of inam's. It rises from inbm's leg through a gap in
-# S0, between S0 and its own shield, which closes over its top.
-w m4 $TW(1) $XTR [expr {$YH0 + 0.7 * ($NT - 2)}] $XTR $YTR
-set xl [expr {$XTR - 0.65}]
-set yc [expr {$YTR + 0.65}]
-w m4 0.3 $xl [expr {$YH0 + 0.7 * ($NT - 1)}] $xl $yc
-w m4 0.3 $xl $yc $TB(0) $yc
-via 3 [expr {$xl - 0.1}] $YSV
-# inbp's track runs on up the channel to under row 3, shielded as the bundle
-set yc [expr {$YE3 + 0.65}]
-w m4 0.3 $TC(2) [expr {[lindex $RY 2] + 1.05}] $TC(2) $yc
-w m4 0.3 $TC(2) $yc $TC(4) $yc
 # shields to vss: m3 along pair B's guard ring
 h3 $YSV [x [ring XPB b 0.6]] [expr {$TB([expr {$NT - 1}]) + 0.3}]
 foreach t {0.6 0.8} {lassign [ring XPB b $t] rx ry; lc $rx $ry; up3 $rx $ry}

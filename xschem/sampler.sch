@@ -25,37 +25,61 @@ C {ipin.sym} -1000 -260 0 0 {name=p18 lab=sh}
 C {ipin.sym} -1000 -240 0 0 {name=p19 lab=sh_b}
 C {iopin.sym} -1000 -220 0 0 {name=p20 lab=avdd}
 C {iopin.sym} -1000 -200 0 0 {name=p21 lab=vss}
-T {UNIT CAPACITORS: 8 x 400 fF (196 um2 each: ratio sigma about 0.06 %), top plates on the gates} 0 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CA1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 -530 0 1 {name=l22 lab=inap}
-C {lab_pin.sym} 0 -470 0 1 {name=l23 lab=vref}
-T {quiet gate A+: 2 Cu to vref} 20 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -500 0 0 {name=CA2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 100 -530 0 1 {name=l24 lab=inap}
-C {lab_pin.sym} 100 -470 0 1 {name=l25 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=CA3 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 -530 0 1 {name=l26 lab=inam}
-C {lab_pin.sym} 200 -470 0 1 {name=l27 lab=psig}
-T {active gate A-: signal plate} 220 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CA4 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 -530 0 1 {name=l28 lab=inam}
-C {lab_pin.sym} 300 -470 0 1 {name=l29 lab=ramp}
-T {ramp plate wired to the ramp bus, never switched} 320 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CB1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 -530 0 1 {name=l30 lab=inbp}
-C {lab_pin.sym} 400 -470 0 1 {name=l31 lab=vref}
-T {quiet gate B+} 420 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -500 0 0 {name=CB2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 500 -530 0 1 {name=l32 lab=inbp}
-C {lab_pin.sym} 500 -470 0 1 {name=l33 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=CB3 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 -530 0 1 {name=l34 lab=inbm}
-C {lab_pin.sym} 600 -470 0 1 {name=l35 lab=prst}
-T {active gate B-: reset plate, the only one released} 620 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB4 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 700 -530 0 1 {name=l36 lab=inbm}
-C {lab_pin.sym} 700 -470 0 1 {name=l37 lab=vref}
-T {ref plate wired to vref} 720 -550 0 0 0.2 0.2 {}
+T {UNIT CAPACITORS: 8 units of 400 fF, each drawn as two 10 x 10 um halves of 200 fF (the kit draws mismatch per instance, as 1/sqrt(area): two halves of 100 um2 keep the sigma of one 196 um2 unit), top plates on the gates} 0 -680 0 0 0.3 0.3 {}
+T {quiet gate A+: four halves to vref} 20 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CA1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 -530 0 1 {name=l500 lab=inap}
+C {lab_pin.sym} 0 -470 0 1 {name=l501 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -500 0 0 {name=CA2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 100 -530 0 1 {name=l502 lab=inap}
+C {lab_pin.sym} 100 -470 0 1 {name=l503 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=CA3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 -530 0 1 {name=l504 lab=inap}
+C {lab_pin.sym} 200 -470 0 1 {name=l505 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CA4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 -530 0 1 {name=l506 lab=inap}
+C {lab_pin.sym} 300 -470 0 1 {name=l507 lab=vref}
+T {active gate A-: signal plate} 420 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CA5 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 -530 0 1 {name=l508 lab=inam}
+C {lab_pin.sym} 400 -470 0 1 {name=l509 lab=psig}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -500 0 0 {name=CA6 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 500 -530 0 1 {name=l510 lab=inam}
+C {lab_pin.sym} 500 -470 0 1 {name=l511 lab=psig}
+T {ramp plate wired to the ramp bus, never switched} 620 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=CA7 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 -530 0 1 {name=l512 lab=inam}
+C {lab_pin.sym} 600 -470 0 1 {name=l513 lab=ramp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CA8 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 700 -530 0 1 {name=l514 lab=inam}
+C {lab_pin.sym} 700 -470 0 1 {name=l515 lab=ramp}
+T {quiet gate B+} 820 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CB1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 800 -530 0 1 {name=l516 lab=inbp}
+C {lab_pin.sym} 800 -470 0 1 {name=l517 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -500 0 0 {name=CB2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 -530 0 1 {name=l518 lab=inbp}
+C {lab_pin.sym} 900 -470 0 1 {name=l519 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CB3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 -530 0 1 {name=l520 lab=inbp}
+C {lab_pin.sym} 1000 -470 0 1 {name=l521 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -500 0 0 {name=CB4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1100 -530 0 1 {name=l522 lab=inbp}
+C {lab_pin.sym} 1100 -470 0 1 {name=l523 lab=vref}
+T {active gate B-: reset plate, the only one released} 1220 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CB5 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -530 0 1 {name=l524 lab=inbm}
+C {lab_pin.sym} 1200 -470 0 1 {name=l525 lab=prst}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=CB6 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1300 -530 0 1 {name=l526 lab=inbm}
+C {lab_pin.sym} 1300 -470 0 1 {name=l527 lab=prst}
+T {ref plate wired to vref} 1420 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -500 0 0 {name=CB7 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 -530 0 1 {name=l528 lab=inbm}
+C {lab_pin.sym} 1400 -470 0 1 {name=l529 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -500 0 0 {name=CB8 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 -530 0 1 {name=l530 lab=inbm}
+C {lab_pin.sym} 1500 -470 0 1 {name=l531 lab=vref}
 T {AUTO-ZERO: each gate to its own drain, half-size dummies on the gate side} 0 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=MAZN0 L=0.5 W=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l38 lab=outm}

@@ -1,4 +1,4 @@
-* core, extracted: small couplings everywhere
+* core, extracted: small couplings everywhere, each cancelled by its partner's
 .subckt core outp outm pix ramp vref phi_az phi_az_b phi1 phi1_b s1 s1_b s2 s2_b sh sh_b vbn vbnc vbc vbp vbpc vocm avdd vss
 X0 inap vref sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 C0 inap vss 2.1f
@@ -14,7 +14,7 @@ C9 ramp vss 2.0f
 C10 phi_az inap 0.01f
 C11 phi_az_b inap 0.01f
 C12 phi1 inam 0.01f
-C13 phi1_b inbm 0.01f
+C13 phi1 inbm 0.01f
 C14 s1 xsampler_prst 0.02f
 C15 s1_b xsampler_prst 0.02f
 C16 s2 vss 1f
@@ -23,8 +23,9 @@ C18 sh vss 1f
 C19 sh_b vss 1f
 C20 outp outm 0.5f
 C21 vref vss 3f
+C30 phi1_b vss 1f
 C22 inam xsampler_psig 18.3f
-C23 inam ramp 18.2f
+C23 inam ramp 18.3f
 C24 inap inam 10.1f
 C25 inbp inbm 10.3f
 C26 inbm xsampler_prst 18.3f
