@@ -26,11 +26,15 @@ unit:
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# Wiring onto the core's floating nodes, from its extraction, against the layout budgets. A
-# missed budget fails unless signoff/pending lists it as coupling-BUDGET.
+# Wiring onto the core's floating nodes, from its extraction: the summed trip at a signal of 0 V
+# and 1 V and the layout budgets. A missed budget fails unless signoff/pending lists it as
+# coupling-BUDGET. DECIDE_RUNS, decide run folders (build/.../spec/decide/tt_pix_0.7 ...), prints
+# their static trips beside the report's.
+DECIDE_RUNS ?=
+
 coupling: layout copies
 	signoff extract signoff/core.toml core
-	python3 layout/coupling.py build/extracted/core.spice
+	python3 layout/coupling.py build/extracted/core.spice $(if $(DECIDE_RUNS),--decide $(DECIDE_RUNS))
 
 clean:
 	rm -rf build
@@ -174,12 +178,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/centroid.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
 
 pex: layout netlists copies
 	signoff extract signoff/core.toml core
-	python3 layout/coupling.py build/extracted/core.spice; echo "coupling.py exit $$?"
+	python3 layout/coupling.py build/extracted/core.spice $(if $(DECIDE_RUNS),--decide $(DECIDE_RUNS)); echo "coupling.py exit $$?"
 	signoff sim signoff/core.toml gain --corner tt,ss_cold,ff_hot
 
 png: doc/core_layout.png

@@ -128,6 +128,76 @@ column benches at tt unless a corner is named.
 - **`signoff extract` deletes the extracted netlist when LVS fails**, so a stale report can
   follow a failed extraction. `make pex` runs the extraction first and stops on its failure.
 
+### The core mended after its review
+
+Figures below are from the extraction of `make pex` and from `decide` on the extracted core; the
+coupling report is `layout/coupling.py`.
+
+- **The capacitor array was not common centroid.** Each gate's two 400 fF units shared one row, in
+  gate order, so a gradient moved the A- and B- totals apart and the conversion gain with it. Fix:
+  sixteen 10 x 10 um halves of about 206 fF in two columns of eight, placed as the plan gives them
+  (B+ ref / B+ rst / A+ A+ / ramp sig / sig ramp / A+ A+ / rst B+ / ref B+), capm dummies on all
+  four sides. `layout/centroid.py` prints every gate's and plate's centroid offset (all zero) and
+  the reset halves' neighbours (vref only). The strip is 45.8 um wide and 234.1 um high, against
+  48.4 by 191.3 um before.
+- **Two stubs of one row shorted inbp to inbm.** The left half of rows 1 and 2 reaches a track
+  right of the one that the right half reaches, and both stubs ran at the row's middle. Fix: left
+  stubs 0.8 um above the middle, right stubs as far below.
+- **Via pads at a 0.65 um track pitch broke m3 and m4 spacing**, and the lowest via pads and the
+  top crossing lines came within 1.34 um of the dummies' capm. Fix: a 0.7 um pitch in the channel
+  and below the array, odd and even tracks going up to m4 0.8 um apart, the crossing lines 1.4 um
+  off the top dummies, and the top and bottom dummies 0.1 um short of the channel.
+- **The left lines cut the resistor's head links** once the array made them longer than the
+  resistor. They hop over the links on m3.
+- **pix coupled onto pair A's gate straps** (0.135 fF onto inap, 0.067 fF onto inam) because its
+  feed to S1 ran along the straps. Fix: the reset-plate switches in the reverse order, S1's pix
+  strip outermost, pix straight in from the left lines. Both couplings are gone from the
+  extraction.
+- **S1's own pix coupling onto the held plate** (0.087 fF) gave -0.40 mV per volt of signal. We
+  kept the single S1 switch and cancelled it: a pix stub 3.25 um long beside a B+ half's top plate
+  puts 0.160 fF onto inbp, which acts on 400 fF with the other sign. That is a layout change only;
+  the series pair would have changed the sampler, its dummy at three corners and the model. The
+  report's slope is now 0.000 mV/V, and `decide`'s static trips at pix 0.7 and 1.7 V differ by
+  0.05 mV or less at every corner.
+- **phi_az against phi_az_b differed by -0.053 to +0.072 fF on the gates** (+1.1 mV at tt). The
+  NMOS switch pairs were abutted at their own pitch, so each gate sat at a different offset from
+  its PMOS pair, and the end cells had other neighbours than the inner ones. Fix: each NMOS pair
+  under its PMOS pair, bare-metal phase drops where a fifth cell would stand on either side, the
+  phase lines' verticals moved out, and no gate contact where no phase line reaches it. The four
+  gates now take 0.281 to 0.293 fF of phi_az and 0.280 to 0.287 fF of phi_az_b; inam against inbm
+  (0.012 fF of phi_az, +0.08 mV) is the largest partner term left.
+- **The outputs carried the phases onto the gates.** Deleting the phase-to-output couplings from
+  the previous extraction moved `decide`'s static trip at pix 1.7 V by +0.25 mV: charge that lands
+  on an output before its switches open reaches the two gates on it. outp took 0.57 to 0.64 fF of
+  phi_az_b against 0.24 to 0.34 fF on outm. Part came from the output risers' legs, which ran
+  between the two lower phase lines (the NMOS row now sits 1 um higher and the legs run below the
+  lines); the rest from the end cells, evened by a phi_az_b stub under the outm bus (0.573 against
+  0.572 fF). The report now models the mechanism, fitted to that deletion.
+- **s1 coupled 0.071 fF onto the held plate and s1_b 0.055 fF** (-0.25 mV; deleting both moved the
+  trip +0.20 mV). A 0.41 um s1_b stub under S1's plate strip makes them 0.0710 and 0.0707 fF.
+- **phi1 reached inap through the layers under the shield** above pair A (0.025 fF, with phi1_b
+  0.015 fF). An m2 line under the m3 shield brings them to 0.009 and 0.007 fF.
+- **inam fell 2.5 fF short of inbm** once the channel tracks were equal, because inbm's line below
+  the array is the longest. A vss m2 plate under inam's track makes it up (0.5 fF apart now). It
+  first ran past rows 4 and 5 and took ramp onto prst from 0.056 to 0.043 fF against psig's
+  0.056 fF; it now stops below those rows.
+- **The coupling report judged its sum at one signal and counted inbm's early charge on the wrong
+  capacitance.** It now sums at 0 V and 1 V, charge on B- before S1 opens on 400 fF and after on
+  214 fF, the units' fringe difference inside the sum, and the outputs' share at release. Deleting
+  the phi_az couplings from the previous extraction moved the trip by -1.20 mV against the
+  report's -1.17 mV, which confirmed counting each whole edge. On that extraction the report
+  agrees with `decide` within 0.05 mV at pix 0.7, 1.2 and 1.7 V; on the mended core it reads
+  +0.077 mV at both signals against `decide`'s -0.025 to -0.075 mV at tt, so it reads about
+  0.1 mV high there. With the planted array fault it predicts -3.1 mV at pix 0.7 V against
+  `decide`'s -2.5 mV.
+- **The 50 mV shift rose from 0.15 to 0.25 mV at tt** (`trip`, limit 0.5 mV). In the new
+  placement the signal halves touch A+ halves, and psig onto inap (0.79 fF) cancels ramp onto inap
+  for the signal but not for the pixel offset, which moves psig and not the ramp: 0.79 fF x 50 mV /
+  400 fF is the 0.1 mV. The reset halves' own offset charge onto inap and inbp (0.82 and 0.80 fF)
+  cancels between the partners. Not fixed: the row keeps half its margin.
+- **Output wiring grew to 15.1 fF on outm** (13.9 fF before), mostly the longer leg of the outm
+  riser; tau at ss_cold is 49.4 ns against its 50 ns budget (`gain`, extracted).
+
 ## Sequencer and benches
 
 - **The first conversions after the operating point tripped up to 1.2 mV away from the
