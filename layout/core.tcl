@@ -136,23 +136,34 @@ proc top {names} {set y -1e9; foreach n $names {set y [expr {max($y, [bx $n t])}
 # switches, the MIM array (its left dummies over the resistor), signal-plate switches.
 set XC 22.5
 
+# DEVICE SIZES
+# the preamplifier's and CMFB's devices, and the output short, as in their schematics; the input
+# pairs' strip wiring assumes 14 fingers (dummy, 12 active, dummy)
+set SIZE [dict create XT {w 10 l 8 nf 4} XCP {w 2 l 4} XLOAD {w 4 l 4 nf 4} XCM {w 2 l 4} XMX {w 1 l 4} \
+    XMLPC {w 4 l 1 nf 2} XMSHP {w 2 l 0.5} XMLMC {w 4 l 1 nf 2} XMY {w 1 l 4} \
+    XMD1 {w 0.42 l 2} XMD2 {w 0.42 l 2} XMD3 {w 0.42 l 2} XMD4 {w 0.42 l 2} \
+    XMCAP {w 4 l 0.5 nf 2} XMCAM {w 4 l 0.5 nf 2} XMSHN {w 1 l 0.5} XMT1 {w 2 l 8} \
+    XMT2 {w 2 l 8} XMTAC {w 6 l 2 nf 2} XMTBC {w 6 l 2 nf 2} XPA {w 6 l 1 nf 14} \
+    XPB {w 6 l 1 nf 14}]
+proc sz {name} {global SIZE; dict get $SIZE $name}
+
 # TAILS
 # XMTA and XMTB as A B B A on shared vss strips: ta vss tb vss ta
-dev XT nfet_g5v0d10v5 {w 10 l 8 nf 4} $XC 0.5 0 b
+dev XT nfet_g5v0d10v5 [sz XT] $XC 0.5 0 b
 
 # PMOS
 set YP [expr {[bx XT t] + 2.0 + 6.97}]
-rowc $XC $YP t {XCP pfet_g5v0d10v5 {w 2 l 4} XLOAD pfet_g5v0d10v5 {w 4 l 4 nf 4} XCM pfet_g5v0d10v5 {w 2 l 4}}
-rowc $XC $YP b {XMX pfet_g5v0d10v5 {w 1 l 4} XMLPC pfet_g5v0d10v5 {w 4 l 1 nf 2} XMSHP pfet_g5v0d10v5 {w 2 l 0.5}
-    XMLMC pfet_g5v0d10v5 {w 4 l 1 nf 2} XMY pfet_g5v0d10v5 {w 1 l 4}}
+rowc $XC $YP t [list XCP pfet_g5v0d10v5 [sz XCP] XLOAD pfet_g5v0d10v5 [sz XLOAD] XCM pfet_g5v0d10v5 [sz XCM]]
+rowc $XC $YP b [list XMX pfet_g5v0d10v5 [sz XMX] XMLPC pfet_g5v0d10v5 [sz XMLPC] XMSHP pfet_g5v0d10v5 [sz XMSHP] \
+    XMLMC pfet_g5v0d10v5 [sz XMLMC] XMY pfet_g5v0d10v5 [sz XMY]]
 set PM {XCP XLOAD XCM XMX XMLPC XMSHP XMLMC XMY}
 well $PM
 
 # OUTPUT ROW
 set YN1 [expr {[top $PM] + 2.0}]
 set XN1 24.05
-rowc $XN1 $YN1 b {XMD2 nfet_g5v0d10v5 {w 0.42 l 2} XMD1 nfet_g5v0d10v5 {w 0.42 l 2} XMCAP nfet_g5v0d10v5 {w 4 l 0.5 nf 2}
-    XMSHN nfet_g5v0d10v5 {w 1 l 0.5} XMCAM nfet_g5v0d10v5 {w 4 l 0.5 nf 2} XMD3 nfet_g5v0d10v5 {w 0.42 l 2} XMD4 nfet_g5v0d10v5 {w 0.42 l 2}}
+rowc $XN1 $YN1 b [list XMD2 nfet_g5v0d10v5 [sz XMD2] XMD1 nfet_g5v0d10v5 [sz XMD1] XMCAP nfet_g5v0d10v5 [sz XMCAP] \
+    XMSHN nfet_g5v0d10v5 [sz XMSHN] XMCAM nfet_g5v0d10v5 [sz XMCAM] XMD3 nfet_g5v0d10v5 [sz XMD3] XMD4 nfet_g5v0d10v5 [sz XMD4]]
 set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
 
 # GAIN RESISTOR
@@ -191,17 +202,17 @@ well $AZP
 set YN2 [expr {[top $AZP] + 8.5}]
 set XS1 [expr {([lindex [sd XMD2 1] 0] + [lindex [sd XMD1 0] 0]) / 2.0}]
 set XS2 [expr {([lindex [sd XMD3 1] 0] + [lindex [sd XMD4 0] 0]) / 2.0}]
-dev XMT1 nfet_g5v0d10v5 {w 2 l 8} $XS1 $YN2 270 b
-set x [row [bx XMT1 r] $YN2 b {XMTAC nfet_g5v0d10v5 {w 6 l 2 nf 2} XMTBC nfet_g5v0d10v5 {w 6 l 2 nf 2}}]
-dev XMT2 nfet_g5v0d10v5 {w 2 l 8} [expr {$x + [dict get $G(XMT1) hw]}] $YN2 270 b
+dev XMT1 nfet_g5v0d10v5 [sz XMT1] $XS1 $YN2 270 b
+set x [row [bx XMT1 r] $YN2 b [list XMTAC nfet_g5v0d10v5 [sz XMTAC] XMTBC nfet_g5v0d10v5 [sz XMTBC]]]
+dev XMT2 nfet_g5v0d10v5 [sz XMT2] [expr {$x + [dict get $G(XMT1) hw]}] $YN2 270 b
 set N2 {XMTAC XMTBC XMT1 XMT2}
 
 # INPUT PAIRS
 # one row per pair, fingers dummy A B B A A B B A A B B A dummy on shared strips
 set YPB 73.43
-row $XL $YPB b {XPB nfet_g5v0d10v5 {w 6 l 1 nf 14}}
+row $XL $YPB b [list XPB nfet_g5v0d10v5 [sz XPB]]
 set YPA [expr {[top XPB] + 3.0}]
-row $XL $YPA b {XPA nfet_g5v0d10v5 {w 6 l 1 nf 14}}
+row $XL $YPA b [list XPA nfet_g5v0d10v5 [sz XPA]]
 
 # RESET-PLATE SWITCHES
 # S1 at the left end, its pix strip outermost, so that pix comes straight in from the left lines
