@@ -141,7 +141,7 @@ set XC 22.5
 # pairs' strip wiring assumes 14 fingers (dummy, 12 active, dummy)
 set SIZE [dict create XT {w 10 l 8 nf 4} XCP {w 2 l 4} XLOAD {w 4 l 4 nf 4} XCM {w 2 l 4} XMX {w 1 l 4} \
     XMLPC {w 4 l 1 nf 2} XMSHP {w 2 l 0.5} XMLMC {w 4 l 1 nf 2} XMY {w 1 l 4} \
-    XMD1 {w 0.42 l 2} XMD2 {w 0.42 l 2} XMD3 {w 0.42 l 2} XMD4 {w 0.42 l 2} \
+    XMD1 {w 0.42 l 3} XMD2 {w 0.42 l 3} XMD3 {w 0.42 l 3} XMD4 {w 0.42 l 3} \
     XMCAP {w 4 l 0.5 nf 2} XMCAM {w 4 l 0.5 nf 2} XMSHN {w 1 l 0.5} XMT1 {w 2 l 8} \
     XMT2 {w 2 l 8} XMTAC {w 6 l 2 nf 2} XMTBC {w 6 l 2 nf 2} XPA {w 6 l 1 nf 14} \
     XPB {w 6 l 1 nf 14}]
@@ -161,7 +161,7 @@ well $PM
 
 # OUTPUT ROW
 set YN1 [expr {[top $PM] + 2.0}]
-set XN1 24.05
+set XN1 25.2
 rowc $XN1 $YN1 b [list XMD2 nfet_g5v0d10v5 [sz XMD2] XMD1 nfet_g5v0d10v5 [sz XMD1] XMCAP nfet_g5v0d10v5 [sz XMCAP] \
     XMSHN nfet_g5v0d10v5 [sz XMSHN] XMCAM nfet_g5v0d10v5 [sz XMCAM] XMD3 nfet_g5v0d10v5 [sz XMD3] XMD4 nfet_g5v0d10v5 [sz XMD4]]
 set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
