@@ -60,8 +60,8 @@ cwc_xpreamp_r7 xcpreamp.r7 0 1.1f
 cwc_xpreamp_r8 xcpreamp.r8 0 2.4f
 cwc_xpreamp_ta xcpreamp.ta 0 19.3f
 cwc_xpreamp_tb xcpreamp.tb 0 17.5f
-cwc_xsampler_prst xcsampler.prst 0 29.2f
-cwc_xsampler_psig xcsampler.psig 0 28.1f
+cwc_xsampler_prst xcsampler.prst 0 49.05f
+cwc_xsampler_psig xcsampler.psig 0 66.29f
 * latch, resistor sidewall
 vcphi2 cphi2 0 {dvdd}
 xclatch coutp coutm 0 0 cphi2 0 cq cqb cvcm2 dvdd 0 latch
@@ -114,8 +114,8 @@ cwa_xpreamp_r7 xapreamp.r7 0 1.1f
 cwa_xpreamp_r8 xapreamp.r8 0 2.4f
 cwa_xpreamp_ta xapreamp.ta 0 19.3f
 cwa_xpreamp_tb xapreamp.tb 0 17.5f
-cwa_xsampler_prst xasampler.prst 0 29.2f
-cwa_xsampler_psig xasampler.psig 0 28.1f
+cwa_xsampler_prst xasampler.prst 0 49.05f
+cwa_xsampler_psig xasampler.psig 0 66.29f
 * latch in auto-zero, resistor sidewall
 vaaz aaz 0 {dvdd}
 xalatch aoutp aoutm aaz avdd 0 0 aq aqb avcm2 dvdd 0 latch
