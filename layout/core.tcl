@@ -167,9 +167,9 @@ rowc $XN1 $YN1 b [list XMD2 nfet_g5v0d10v5 [sz XMD2] XMD1 nfet_g5v0d10v5 [sz XMD
 set N1 {XMD2 XMD1 XMCAP XMSHN XMCAM XMD3 XMD4}
 
 # GAIN RESISTOR
-# nine 155 um segments side by side
+# nine 145 um segments side by side
 set YR [expr {[top $PM] + 2.0}]
-set RLEN 155
+set RLEN 145
 dev XR res_high_po_0p35 [list l $RLEN nx 9] 4.625 $YR 0 b
 
 # AUTO-ZERO SWITCHES

@@ -4,7 +4,7 @@
 * sidewall per 200 um of a 0.35 um segment; half of each segment's share goes to each of its
 * ends. Instantiated beside the core on the resistor's own nodes, in schematic and extracted
 * runs alike; l is the segment length in um, as in xschem/preamp.sch.
-.subckt sidewall outp r1 r2 r3 r4 r5 r6 r7 r8 outm vss l=155
+.subckt sidewall outp r1 r2 r3 r4 r5 r6 r7 r8 outm vss l=145
 .param cseg={0.105f * l}
 cswoutp outp vss {cseg / 2}
 csw1 r1 vss {cseg}

@@ -97,41 +97,41 @@ C {lab_pin.sym} 520 -330 0 1 {name=l66 lab=pm}
 C {lab_pin.sym} 520 -270 0 1 {name=l67 lab=outm}
 C {lab_pin.sym} 480 -300 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 520 -300 0 1 {name=l69 lab=avdd}
-T {GAIN-SETTING LOAD: 1.26 MOhm across the outputs, no common-mode path} 1000 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 -400 0 0 {name=RD1 W=0.35 L=155 model=res_high_po spiceprefix=X}
+T {GAIN-SETTING LOAD: 1.18 MOhm across the outputs, no common-mode path} 1000 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 -400 0 0 {name=RD1 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l70 lab=outp}
 C {lab_pin.sym} 1020 -370 0 1 {name=l71 lab=r1}
 C {lab_pin.sym} 1000 -400 0 0 {name=l72 lab=vss}
-T {nine 155 um segments: each one's sidewall loads the outputs} 1040 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 -400 0 0 {name=RD2 W=0.35 L=155 model=res_high_po spiceprefix=X}
+T {nine 145 um segments: each one's sidewall loads the outputs} 1040 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 -400 0 0 {name=RD2 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1140 -430 0 1 {name=l73 lab=r1}
 C {lab_pin.sym} 1140 -370 0 1 {name=l74 lab=r2}
 C {lab_pin.sym} 1120 -400 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 -400 0 0 {name=RD3 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1260 -400 0 0 {name=RD3 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1260 -430 0 1 {name=l76 lab=r2}
 C {lab_pin.sym} 1260 -370 0 1 {name=l77 lab=r3}
 C {lab_pin.sym} 1240 -400 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1380 -400 0 0 {name=RD4 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1380 -400 0 0 {name=RD4 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1380 -430 0 1 {name=l79 lab=r3}
 C {lab_pin.sym} 1380 -370 0 1 {name=l80 lab=r4}
 C {lab_pin.sym} 1360 -400 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=RD5 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=RD5 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1500 -430 0 1 {name=l82 lab=r4}
 C {lab_pin.sym} 1500 -370 0 1 {name=l83 lab=r5}
 C {lab_pin.sym} 1480 -400 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -400 0 0 {name=RD6 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1620 -400 0 0 {name=RD6 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 1 {name=l85 lab=r5}
 C {lab_pin.sym} 1620 -370 0 1 {name=l86 lab=r6}
 C {lab_pin.sym} 1600 -400 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1740 -400 0 0 {name=RD7 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1740 -400 0 0 {name=RD7 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1740 -430 0 1 {name=l88 lab=r6}
 C {lab_pin.sym} 1740 -370 0 1 {name=l89 lab=r7}
 C {lab_pin.sym} 1720 -400 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1860 -400 0 0 {name=RD8 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1860 -400 0 0 {name=RD8 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1860 -430 0 1 {name=l91 lab=r7}
 C {lab_pin.sym} 1860 -370 0 1 {name=l92 lab=r8}
 C {lab_pin.sym} 1840 -400 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1980 -400 0 0 {name=RD9 W=0.35 L=155 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1980 -400 0 0 {name=RD9 W=0.35 L=145 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1980 -430 0 1 {name=l94 lab=r8}
 C {lab_pin.sym} 1980 -370 0 1 {name=l95 lab=outm}
 C {lab_pin.sym} 1960 -400 0 0 {name=l96 lab=vss}
