@@ -1,3 +1,4 @@
 * trip
 .option seed=1 reltol=1e-4
 .temp 27
+.include cells.spice

@@ -1,0 +1,4 @@
+* trip
+.option seed=8 reltol=1e-4
+.temp 27
+.include cells.spice
