@@ -93,22 +93,41 @@ doc/timing.png: doc/plots/timing.py tests/seq/seq_trace.sv benches/column_logic.
 # RECORDS OUTSIDE CI
 # Long sweeps run by hand; doc/runs.md keeps what each gave. Each has its own folder in build/.
 MC_SAMPLES ?= 200
-MC_CORES ?= 3
+MC_CORNER_SAMPLES ?= 30
+MC_CORES ?= 2
+MC_FLAGS ?=
 CORES ?= 2
 BENCHES = $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("signoff/kokcolumncds.toml", "rb"))["bench"]))')
 CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_passives_low,x_fast_passives_high
 BLOCK_DECKS := build/crossings/decks/latch_tran.sp build/crossings/decks/lshift_tran.sp
 
-.PHONY: mc corners crossings
+.PHONY: mc mc_corners mc_ss_cold mc_ff_hot corners crossings
 
-# The trip bench at tt and pix 0.7 V on the schematic, one run for each fixed seed. The
-# summary is written even when a row misses, and the target still fails then.
+# MISMATCH RECORDS
+# The trip bench at pix 0.7 V on the extracted core (MC_FLAGS=--schematic for the schematic),
+# one run for each fixed seed: seeds 1 to 200 at tt, and seeds 1 to 30 at ss_cold and at
+# ff_hot. Each folder gets trip.csv (every seed's trip and 50 mV shift) and summary.txt (sigma,
+# mean +- 3 sigma, every sample beyond 4 sigma of the others, and the seeds again). The summary
+# is written even when a row misses, and the target still fails then. One run takes about 3
+# minutes of one core at each corner, so make mc takes about 5 h on 2 cores (MC_CORES) and
+# 1 h 45 min on 6, and make mc_corners about 1 h 30 min on 2 and 40 min on 6.
+define mismatch_record
+	@mkdir -p $(3)
+	signoff sim signoff/kokcolumncds.toml trip --corner $(1) $(MC_FLAGS) --samples $(2) -j $(MC_CORES) --out $(3)/run > $(3)/sim.log 2>&1; \
+	status=$$?; cat $(3)/sim.log; \
+	python3 benches/mismatch.py --samples $(2) $(3)/run/spec/trip $(3)/trip.csv $(4) > $(3)/summary.txt && \
+	cat $(3)/summary.txt && exit $$status
+endef
+
 mc: all
-	@mkdir -p build/mc
-	signoff sim signoff/kokcolumncds.toml trip --schematic --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc/run > build/mc/sim.log 2>&1; \
-	status=$$?; cat build/mc/sim.log; \
-	python3 benches/mismatch.py --samples $(MC_SAMPLES) build/mc/run/spec/trip build/mc/trip.csv doc/trip_histogram.png > build/mc/summary.txt && \
-	cat build/mc/summary.txt && exit $$status
+	$(call mismatch_record,tt,$(MC_SAMPLES),build/mc,doc/trip_histogram.png)
+
+# Both corners, the second even when the first misses a row.
+mc_corners:
+	$(MAKE) -k mc_ss_cold mc_ff_hot
+
+mc_ss_cold mc_ff_hot: mc_%: all
+	$(call mismatch_record,$*,$(MC_CORNER_SAMPLES),build/mc_$*,build/mc_$*/trip_histogram.png)
 
 # As in CI, with the core extracted from its layout.
 corners: all
