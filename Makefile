@@ -110,7 +110,7 @@ BLOCK_DECKS := build/crossings/decks/latch_tran.sp build/crossings/decks/lshift_
 # mean +- 3 sigma, every sample beyond 4 sigma of the others, and the seeds again). The summary
 # is written even when a row misses, and the target still fails then. One run takes about 3
 # minutes of one core at each corner, so make mc takes about 5 h on 2 cores (MC_CORES) and
-# 1 h 45 min on 6, and make mc_corners about 1 h 30 min on 2 and 40 min on 6.
+# 1 h 45 min on 6, and make mc_corners about 1 h 35 min on 2 and 40 min on 6.
 define mismatch_record
 	@mkdir -p $(3)
 	signoff sim signoff/kokcolumncds.toml trip --corner $(1) $(MC_FLAGS) --samples $(2) -j $(MC_CORES) --out $(3)/run > $(3)/sim.log 2>&1; \

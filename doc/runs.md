@@ -9,27 +9,226 @@ drawn, so these runs have none. Each record ran in a clean export of its commit
 (`git archive`), with `runs/crossings.toml` and the Makefile section added. The sections on
 the model, the conversion sweep and the planted faults are the exception: they ran on the
 extracted core, in the work tree of commit `ceaf436` with the files of that
-commit, and say so.
+commit, and say so. So is most of the mismatch section, whose runs on the extracted core
+were made in the work tree of `a396ec0`'s circuit with the analysis scripts added.
 
-## Mismatch (`make mc`)
+## Mismatch (`make mc`, `make mc_corners`)
 
-The `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, three conversions at 0, 50 and
-100 mV of pixel offset, with 200 fixed seeds (1 to 200), on the schematic of commit
-`0b88bb5` (gain resistor segments of 155 um), in a clean export of that commit with
-`benches/mismatch.py` added:
+`make mc` runs the `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, three conversions at
+0, 50 and 100 mV of pixel offset, with seeds 1 to 200 on the extracted core (the bias,
+latch, level shifters and NOR gate stay schematics). `make mc_corners` runs seeds 1 to 30
+at ss_cold and at ff_hot. `MC_FLAGS=--schematic` puts the schematic core in place of the
+extraction, and `MC_CORES` sets the cores (2 unless given):
+
+    signoff sim signoff/kokcolumncds.toml trip --corner tt --samples 200 -j 2 --out build/mc/run
+    python3 benches/mismatch.py --samples 200 build/mc/run/spec/trip build/mc/trip.csv doc/trip_histogram.png
+
+`benches/mismatch.py` reads each sample's seed from the deck that signoff wrote and its
+`trip_mv` and `shift50_mv` from the post script's output, and takes the corner from the
+sample folders' names and the netlist from the cells signoff wrote (extracted where they hold
+no preamp subcircuit). It writes every seed's figures to `trip.csv`, draws the histogram and
+prints the mean, sigma, mean +- 3 sigma and worst seed of each figure, then names every
+sample farther than 4 sigma from the mean of the other samples, in sigmas of the others
+(leaving the sample out keeps it from widening its own yardstick), and lists every seed
+again. A sample without both figures, samples of two corners or two netlists, or fewer than
+three samples fail the whole record. The worst `trip_mv` is the one farthest from the mean,
+which the sigma row bounds; the worst `shift50_mv` is the one farthest from zero, which the
++-2 mV row bounds.
+
+Neither target has been run on the extracted core. The core is being mended (section 8 of
+the architecture), and the records will be taken on the mended design. Every change to the
+extracted netlist's devices or their order deals every seed's draw afresh, so the per-seed
+figures below hold for today's core only.
+
+### Wall time
+
+One extracted `trip` run at a396ec0 took 172 to 176 s at tt, 176 s at ss_cold and 166 s at
+ff_hot, each on one core with a second run beside it (`signoff sim ... trip --corner
+ss_cold,ff_hot --samples 0 -j 2`, 3 min 0 s for both). The 30 CI seeds with their nominal
+run took 47 min 23 s on 2 cores, 183 s a run. With that rate held:
+
+| record | runs | 2 cores | 6 cores |
+|---|---|---|---|
+| `make mc`: 200 seeds at tt | 201 | 5 h 07 min | 1 h 42 min |
+| `make mc_corners`: 30 seeds at ss_cold and at ff_hot | 2 x 31 | 1 h 35 min | 37 min |
+| both | 263 | 6 h 41 min | 2 h 19 min |
+
+At 6 cores a 30-seed record runs in 6 rounds of 6, so it takes about as long as 36 runs.
+Whether the runs slow each other at 6 cores was not measured.
+
+### The 30 CI seeds on today's core
+
+The `trip_sigma` row's own run: seeds 1 to 30 at tt on the core as drawn at commit `a396ec0`
+(before the mending), extracted by signoff with capacitance (Magic), the other blocks their
+schematics, in the work tree of that commit:
+
+    signoff sim signoff/kokcolumncds.toml trip --corner tt --samples 30 -j 2 --out build/mc30
+    python3 benches/mismatch.py --samples 30 build/mc30/spec/trip build/mc30/trip.csv build/mc30/trip_histogram.png
+    python3 model/units.py build/mc30/spec/trip build/mc30/units.csv
+
+It reproduced CI's figures: `trip_sigma` 0.788 mV (mean +0.174 mV), `fpn_shift_mc` -0.72 to
++0.92 mV, seeds 1 to 10 equal to the model record below to every printed digit. No sample lies
+beyond 4 sigma of the others; the farthest are seed 12 (+2.94 sigma) and seed 13 (-2.16).
+The ratio term is (Csig / Cramp - 1) times the 1 V signal, from the two units' capacitances as
+the kit drew them in that sample (`model/units.py`, which loads the run's own deck and prints
+them); the rest is the trip less that term.
+
+| seed | trip_mv | shift50_mv | ratio term (mV) | rest (mV) |
+|---|---|---|---|---|
+| 1 | +0.024 | -0.20 | -0.13 | +0.16 |
+| 2 | +0.626 | -0.10 | +0.78 | -0.15 |
+| 3 | -0.327 | -0.15 | -0.11 | -0.22 |
+| 4 | +0.275 | +0.20 | +0.65 | -0.37 |
+| 5 | +0.225 | +0.60 | -0.14 | +0.36 |
+| 6 | -0.175 | +0.20 | -0.75 | +0.58 |
+| 7 | -0.327 | +0.10 | -0.79 | +0.46 |
+| 8 | +0.224 | +0.50 | -0.23 | +0.46 |
+| 9 | +0.574 | -0.50 | +0.24 | +0.33 |
+| 10 | -0.426 | +0.35 | -0.88 | +0.46 |
+| 11 | -0.276 | +0.45 | -0.59 | +0.31 |
+| 12 | +2.175 | +0.20 | +1.56 | +0.61 |
+| 13 | -1.377 | +0.55 | -0.67 | -0.71 |
+| 14 | -1.026 | -0.15 | -0.67 | -0.36 |
+| 15 | -0.027 | +0.20 | -0.23 | +0.20 |
+| 16 | -0.124 | +0.15 | +0.14 | -0.26 |
+| 17 | +0.324 | +0.20 | +0.48 | -0.15 |
+| 18 | +0.825 | -0.00 | +0.42 | +0.40 |
+| 19 | +0.675 | +0.05 | +0.63 | +0.05 |
+| 20 | -0.376 | -0.15 | -0.36 | -0.02 |
+| 21 | -0.577 | -0.10 | +0.19 | -0.77 |
+| 22 | -0.377 | -0.15 | +0.11 | -0.48 |
+| 23 | +1.525 | -0.40 | +1.00 | +0.53 |
+| 24 | +0.826 | -0.15 | +0.08 | +0.75 |
+| 25 | +0.724 | +0.35 | +0.45 | +0.27 |
+| 26 | +0.326 | +0.20 | +0.08 | +0.24 |
+| 27 | -1.225 | -0.00 | -1.21 | -0.01 |
+| 28 | +0.173 | +0.05 | +0.30 | -0.12 |
+| 29 | +1.324 | +0.45 | +0.53 | +0.79 |
+| 30 | +1.023 | +0.25 | +0.61 | +0.42 |
+
+### What makes the outliers
+
+The capacitor ratio. The signal and ramp plates are one 400 fF MIM unit each, and the kit
+draws each unit's capacitance with a relative sigma of 0.0047 / sqrt(area in um^2), 0.033 %
+for a 14 x 14 um unit, so Csig / Cramp has a sigma of 0.047 % and the trip at a 1 V signal
+0.47 mV. Over the 30 CI seeds the ratio term alone has a sigma of 0.62 mV and a correlation of
+0.85 with the trip; the rest has 0.41 mV. The CI seeds simply draw the ratio wide:
+
+| seeds | ratio term sigma, extracted (mV) | trip sigma, extracted (mV) | ratio term sigma, schematic (mV) |
+|---|---|---|---|
+| 1 to 10 | 0.57 | 0.38 | 0.42 |
+| 11 to 30 | 0.64 | 0.93 | 0.54 |
+| 1 to 30 | 0.62 | 0.79 | 0.50 |
+| 31 to 60 | 0.33 | 0.48 (review) | 0.38 |
+| 1 to 200 | 0.50 | not run | 0.44 |
+
+The units were drawn for seeds 1 to 200 from the nominal deck of each run with mismatch
+switched on and the seed set as signoff sets them (`python3 model/units.py --seeds 200
+build/mc30/spec/trip build/units200/extracted.csv`, and the same on the nominal folder of a
+`--schematic` trip run); for seeds 1 to 30 these draws equal those of the samples themselves
+exactly. Seed 12 draws the largest ratio of all 200 seeds on the extracted core: the signal
+unit +0.096 % and the ramp unit -0.060 %, a ratio 3.2 sigma high, +1.56 mV. The 200-seed
+schematic record's -2.32 mV sample is seed 12 too, where the schematic draws the largest
+ratio of its 200 seeds the other way (signal -0.072 %, ramp +0.081 %, -1.53 mV). The two
+netlists draw the units at different places in the seed's sequence, and their ratio draws
+are uncorrelated over the 200 seeds (r = -0.05), so we found no link between the two.
+Seed 12's trip is that ratio plus 1.5 sigma of the rest, on the same side.
+
+The model bench split each CI seed's trip into its terms (`python3 model/seed.py
+build/mc30/spec/trip/tt_sample_N build/seeds/sN`, the model bench on the sample's own header
+and cells, which refuses a run whose transistors' trip differs from the trip bench's by more
+than 0.1 uV; every seed matched; then `python3 model/terms.py build/seeds/s*`). Ramp-referred
+mV at pix 0.7 V without offset, in the groups of the trip-sigma budget. The first row is the
+nominal run, without mismatch; the mean and sigma are over seeds 1 to 30. The model takes the
+ratio from AC on inam, so its ratio term also holds the extraction's own +0.18 mV:
+
+| seed | trip, transistors | trip, model | capacitor ratio | injection mismatch | latch offset over gain | pair and tail | coupling and offset | hold drift and lag |
+|---|---|---|---|---|---|---|---|---|
+| nominal | +0.12 | +0.17 | +0.18 | +0.26 | +0.01 | +0.00 | -0.38 | +0.09 |
+| 1 | +0.02 | +0.01 | +0.05 | +0.17 | +0.06 | -0.00 | -0.37 | +0.09 |
+| 2 | +0.63 | +0.60 | +0.93 | -0.03 | +0.01 | -0.00 | -0.41 | +0.10 |
+| 3 | -0.33 | -0.34 | +0.08 | +0.09 | -0.19 | +0.00 | -0.40 | +0.08 |
+| 4 | +0.27 | +0.31 | +0.80 | -0.03 | -0.14 | +0.00 | -0.42 | +0.10 |
+| 5 | +0.22 | +0.24 | +0.05 | +0.05 | +0.36 | -0.00 | -0.32 | +0.10 |
+| 6 | -0.18 | -0.14 | -0.54 | +0.25 | +0.36 | -0.00 | -0.30 | +0.08 |
+| 7 | -0.33 | -0.33 | -0.57 | +0.70 | -0.19 | -0.00 | -0.35 | +0.08 |
+| 8 | +0.22 | +0.23 | -0.04 | +0.35 | +0.16 | +0.00 | -0.35 | +0.10 |
+| 9 | +0.57 | +0.54 | +0.42 | +0.26 | +0.11 | +0.00 | -0.36 | +0.10 |
+| 10 | -0.43 | -0.42 | -0.66 | +0.20 | +0.26 | -0.00 | -0.30 | +0.08 |
+| 11 | -0.28 | -0.26 | -0.38 | +0.36 | +0.01 | -0.00 | -0.34 | +0.08 |
+| 12 | +2.17 | +2.04 | +1.68 | +0.17 | +0.41 | +0.00 | -0.37 | +0.15 |
+| 13 | -1.38 | -1.28 | -0.45 | -0.02 | -0.44 | +0.00 | -0.42 | +0.05 |
+| 14 | -1.03 | -0.99 | -0.46 | +0.15 | -0.34 | +0.00 | -0.41 | +0.06 |
+| 15 | -0.03 | -0.03 | -0.04 | +0.37 | -0.09 | +0.00 | -0.37 | +0.09 |
+| 16 | -0.12 | -0.11 | +0.31 | +0.38 | -0.44 | -0.00 | -0.45 | +0.08 |
+| 17 | +0.32 | +0.30 | +0.64 | +0.11 | -0.14 | +0.00 | -0.41 | +0.10 |
+| 18 | +0.82 | +0.80 | +0.59 | +0.31 | +0.16 | -0.00 | -0.37 | +0.11 |
+| 19 | +0.67 | +0.67 | +0.78 | +0.17 | +0.01 | -0.00 | -0.41 | +0.11 |
+| 20 | -0.38 | -0.36 | -0.16 | +0.13 | -0.04 | +0.00 | -0.37 | +0.08 |
+| 21 | -0.58 | -0.56 | +0.37 | +0.05 | -0.59 | +0.00 | -0.46 | +0.07 |
+| 22 | -0.38 | -0.37 | +0.29 | +0.08 | -0.39 | +0.00 | -0.43 | +0.08 |
+| 23 | +1.52 | +1.45 | +1.13 | +0.42 | +0.16 | +0.00 | -0.40 | +0.13 |
+| 24 | +0.83 | +0.81 | +0.25 | +0.42 | +0.36 | +0.00 | -0.33 | +0.11 |
+| 25 | +0.72 | +0.69 | +0.61 | +0.41 | -0.04 | +0.00 | -0.40 | +0.11 |
+| 26 | +0.33 | +0.31 | +0.26 | +0.25 | +0.06 | +0.00 | -0.37 | +0.10 |
+| 27 | -1.23 | -1.20 | -0.98 | +0.00 | +0.06 | +0.00 | -0.34 | +0.06 |
+| 28 | +0.17 | +0.17 | +0.47 | +0.20 | -0.19 | +0.00 | -0.41 | +0.10 |
+| 29 | +1.32 | +1.28 | +0.69 | +0.46 | +0.36 | +0.00 | -0.35 | +0.12 |
+| 30 | +1.02 | +0.97 | +0.76 | +0.29 | +0.16 | +0.00 | -0.36 | +0.12 |
+| mean | +0.17 | +0.17 | +0.23 | +0.23 | -0.00 | +0.00 | -0.38 | +0.09 |
+| sigma | 0.79 | 0.75 | 0.60 | 0.17 | 0.27 | 0.00 | 0.04 | 0.02 |
+
+The model's trip follows the transistors' within 0.13 mV in every seed. Over these seeds the
+ratio has a sigma of 0.60 mV, the latch's offset over the preamp's gain 0.27 mV and the
+injection 0.17 mV. The couplings, the hold drift and the lag are nearly the same in every
+seed, and auto-zero stores the pairs' and tails' mismatch. The ratio carries the outliers:
+the three largest ratio terms (seeds 12, 23 and 27) give three of the five largest trips, and
+the other two (seeds 13 and 14) add the latch's offset (-0.44 and -0.34 mV) to a ratio term
+of -0.45 mV.
+
+One term lies far from the others' spread, and its trip does not show it. Seed 7's auto-zero
+injection is +1.15 mV against +0.61 +- 0.12 mV in the other 29 seeds (4.5 sigma of the
+others), and its trip (-0.33 mV) hides it behind a ratio term of -0.57 mV. The auto-zero
+dummies are small devices (W/L 1/0.5 PMOS and 0.5/0.5 NMOS), whose thresholds the kit draws
+with a sigma of 17 and 16 mV. In seed 7, inap's PMOS dummy drew -46 mV, its NMOS dummy -24 mV
+and inam's PMOS dummy +32 mV, and each moves the trip up (printed with `print @m...[delvto]`
+on the seed's deck, by hand). S1's own injection stays between -0.56 and -0.28 mV in every
+seed (-0.38 mV nominal), so no switch edge changes its order under mismatch.
+
+The latch's input reset is not the cause at tt. `model/probe.py` reran seeds 12 and 13 with
+the latch inputs saved (`python3 model/probe.py build/mc30/spec/trip/tt_sample_12
+build/probe/s12`; the trips equal the trip bench's): the 2.9 to 4.2 mV that each conversion
+leaves across the latch inputs falls to 0.002 to 0.003 mV by 1 ns before auto-zero ends, and
+their mean returns to vcm2 within 0.03 mV. The first conversion starts from an operating point
+solved in auto-zero, so its `trip_mv` could not show a reset that fails; only the shifts could,
+and the model, which has no memory in the latch, matches them within 0.05 mV in these two
+seeds and within 0.11 mV in all 30.
+At ss_cold, where the review found the switches off, this was not run.
+
+So the tail is no fault of a circuit. It is the kit's MIM mismatch on one unit a plate, and
+the fixed CI seeds happen to hold the widest ratio draw of 200. From the 200 seeds' ratio
+and the CI seeds' rest, the trip sigma of the population on today's extracted core is about
+sqrt(0.50^2 + 0.41^2) = 0.65 mV, which meets the specification's 1 mV and the plan's
+0.8 mV. A 30-seed row then reads 0.48 to 0.82 mV in 95 % of draws. The planned array of
+sixteen 200 fF halves keeps the ratio's sigma (two halves a plate), so the mended core will
+keep this term. To take it down, the signal and ramp plates need more area, from 0.47 mV
+(the kit's figure) to 0.33 mV at twice the area and 0.24 mV at four times, and each gate's
+other units must grow with them to keep the partner gates equal. The next terms are the
+latch's offset over the preamp's gain (0.27 mV over these seeds) and the auto-zero dummies'
+thresholds (0.15 mV), which larger dummies and switches would shrink at the cost of more
+charge to cancel.
+
+### The first record, on the schematic
+
+The 200-seed record of commit `0b88bb5`'s schematic, whose circuit `a396ec0` keeps, in a
+clean export of that commit with `benches/mismatch.py` added (the script as it was then,
+without the outlier list):
 
     signoff sim signoff/kokcolumncds.toml trip --corner tt --schematic --samples 200 -j 4 --out build/mc_lead/run
     python3 benches/mismatch.py --samples 200 build/mc_lead/run/spec/trip build/mc/trip.csv doc/trip_histogram.png
 
-`make mc` runs the same two commands on 3 cores into `build/mc`. This run started at 04:20
-UTC and took 2 h 18 min on 4 cores, which two CI runs shared for an hour of it.
-
-`benches/mismatch.py` reads each sample's seed from the deck that signoff wrote and its
-`trip_mv` and `shift50_mv` from the post script's output, writes them by seed to
-`build/mc/trip.csv`, draws `doc/trip_histogram.png` and prints the mean, sigma, mean +- 3
-sigma and worst seed of each figure. A sample without both figures fails the whole record.
-The worst `trip_mv` is the one farthest from the mean, which the sigma row bounds; the worst
-`shift50_mv` is the one farthest from zero, which the +-2 mV row bounds.
+It took 2 h 18 min on 4 cores, which two CI runs shared for an hour of it.
+`doc/trip_histogram.png` is still this record's.
 
 | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst seed | limit | verdict |
 |---|---|---|---|---|---|---|---|
@@ -37,9 +236,12 @@ The worst `trip_mv` is the one farthest from the mean, which the sigma row bound
 | `shift50_mv` | +0.148 mV | 0.270 mV | -0.66 mV | +0.96 mV | 88 (+0.95 mV) | -2 to 2 mV | met |
 
 signoff judged the same rows over the 200 samples: `trip_sigma` 0.578 mV and `fpn_shift_mc`
--0.66 to +0.96 mV, both met. All 200 trips fell inside the trip bench's +-3 mV window. CI's
-30 seeds on the extracted core gave a sigma of 0.79 mV and -0.72 to +0.92 mV, so the
-extraction adds to the spread; the 200-seed record was not run on the extracted core.
+-0.66 to +0.96 mV, both met. All 200 trips fell inside the trip bench's +-3 mV window. Seed
+12 reran alone on the same schematic gave -2.325 mV; the model bench split it into -1.53 mV of
+ratio, -0.33 mV of latch offset over gain, -0.45 mV of injection, +0.04 mV of couplings and
++0.02 mV of hold drift and lag, -2.25 mV in all (`model/seed.py` on a sample folder made
+from the nominal `--schematic` run's deck with mismatch on and seed 12). The extracted 30 seeds' wider sigma (0.79 mV) comes from their
+ratio draws, not from the extraction.
 
 Earlier runs of this record on the schematic of `afd0ad4`, before the preamp was mended,
 stopped before they finished and are no record.
