@@ -127,6 +127,59 @@ at tt unless a corner is named.
   Their channel charge steps both inputs down by 46 to 69 mV when they open (the preamp's
   own release included; 30 to 65 mV before); the hold drift at ff_hot is -0.09 mV over
   102 us (`tests/blocks/latch_hold.sp`, gmin 1e-15). At L = 1 um the step was 54 to 92 mV.
+- **The 5 V reset switches moved the static trip 0.1 mV down.** With them on `phi_az_h`,
+  `decide`'s static trip on the extracted core fell to -0.125, -0.125 and -0.175 mV at tt and
+  -0.226, -0.225 and -0.275 mV at ff_hot (pix 0.7, 1.2, 1.7 V), and ff_hot at 1.7 V missed the
+  `static_trip` row. The latch stores as its reference the outputs' difference at the moment
+  its reset switches open, and on the shared phase they opened last: with their source at vcm2
+  (about 0.9 V) they turn off as the phase falls through about 1.9 V, the core's NMOS switches
+  (source near 2 V) at about 3.0 V. The latch's reference was then taken inside the core's
+  release transient, when outp - outm swings by -6 to +4 mV within 1.5 ns. We split the trip
+  from the latch inputs and outputs at each strobe (schematic, tt, pix 1.7 V): the outputs
+  return to their auto-zero difference at +0.019 mV of ramp with either latch, and the latch
+  inputs' difference crossed zero at +0.017 mV with the old 1.8 V switches (on DVDD, open
+  before the core's) and at -0.044 mV with the new ones. The -0.063 mV is outp - outm caught
+  about +1.9 mV off its auto-zero value, -0.47 mV at the latch inputs. On the extracted core the
+  transient is larger and the same term was -0.095 mV at tt and -0.092 mV at ff_hot. Releasing
+  the latch inputs 0.3 to 1.2 ns before the core's switches, from a second level shifter on an
+  earlier edge, gave +0.025 mV again (schematic, tt). Fix, in the column: the latch's reset has a level shifter
+  of its own on `phi_az`, and the core's shifter gets `phi_az` through two NOR gates, the first
+  loaded by a 3 x 3 um MIM capacitor. The latch's switches now open 0.43, 1.04 and 0.24 ns
+  before the core's first switch at tt, ss_cold and ff_hot (gate crossing vcm2 + 0.9 V against
+  vocm + 1.0 V on `phi_az_h` and vocm - 1.0 V on `phi_az_hb`). A kit delay cell
+  (`dlygate4sd3_1`) did the same for the trip, but the model bench writes its decks with the
+  NOR gate as the only standard cell and stopped on it. `decide`'s static trips on the
+  extracted core are now:
+
+  | corner | pix 0.7 V | pix 1.2 V | pix 1.7 V |
+  |---|---|---|---|
+  | tt | -0.025 | -0.025 | -0.075 |
+  | ss_cold | +0.024 | -0.025 | -0.025 |
+  | ff_hot | -0.026 | -0.075 | -0.075 |
+
+  On the schematic, pix 1.7 V: +0.025 mV at tt and ff_hot. `latch_input_reset` stays below
+  2e-8 mV at the three corners, the latch inputs stay within 0.47 and 1.09 V in `column` at
+  ff_hot and pix 0.7 V (code exact), and `trip` at tt gives -0.025 mV with a 50 mV shift of
+  0.25 mV, as before.
+- **At ff_hot `decide` reads 0.15 mV high at ngspice's reltol of 1e-4.** At pix 1.7 V on the
+  extracted core the static trip is -0.075 mV at reltol 1e-4 and -0.225 mV at 1e-5 and at 1e-6
+  (schematic: +0.025 and -0.075 mV); tt and ss_cold give the same figure at 1e-6. Each strobe
+  pulls the latch inputs down by 160 to 225 mV at ff_hot, and at 1e-4 about 0.006 mV of
+  charge error stays on the inputs' difference per strobe while every decision goes the same
+  way, 0.39 mV by the trip, as in the full 1024-step conversion. Not fixed here: the figure of
+  the row comes from the project's reltol.
+- **The extracted core trips 0.14 to 0.16 mV low at ff_hot.** Measured where the outputs return
+  to their auto-zero difference, pix 1.7 V: -0.14 mV at reltol 1e-4 and -0.16 mV at 1e-6 on the
+  extracted core, against -0.01 to +0.004 mV on the schematic; -0.03 mV at tt and +0.01 mV at
+  ss_cold. Deleting all the extracted wiring capacitance gives +0.045 mV, so it is wiring, and
+  it sits mostly in the charge that the gates keep at the auto-zero release: (inam - inap) -
+  (inbm - inbp) is 0.094 mV (gate-referred) above the schematic's 9 ns after it, about
+  -0.28 mV of ramp, of which the later phases undo about half. Deleting one group at a time
+  moved it by under 0.02 mV each: the phase lines onto the outputs (equal or removed), the
+  phi_az coupling onto vocm (1.1 fF, a -176 mV kick on vocm at each release), the gates'
+  wiring to the pairs' drains, to the tails, to each other and to the outputs. Larger groups
+  moved it both ways (every wiring capacitance on the gates -0.14 mV, every one on the outputs
+  +0.09 mV), so the terms interact. Not fixed: no single coupling carries it.
 
 ## Layout
 
