@@ -149,7 +149,7 @@ at tt unless a corner is named.
   vocm + 1.0 V on `phi_az_h` and vocm - 1.0 V on `phi_az_hb`). A kit delay cell
   (`dlygate4sd3_1`) did the same for the trip, but the model bench writes its decks with the
   NOR gate as the only standard cell and stopped on it. `decide`'s static trips on the
-  extracted core are now:
+  extracted core, at the project's reltol of 1e-4, are now:
 
   | corner | pix 0.7 V | pix 1.2 V | pix 1.7 V |
   |---|---|---|---|
@@ -161,16 +161,19 @@ at tt unless a corner is named.
   2e-8 mV at the three corners, the latch inputs stay within 0.47 and 1.09 V in `column` at
   ff_hot and pix 0.7 V (code exact), and `trip` at tt gives -0.025 mV with a 50 mV shift of
   0.25 mV, as before.
-- **At ff_hot `decide` reads 0.15 mV high at ngspice's reltol of 1e-4.** At pix 1.7 V on the
-  extracted core the static trip is -0.075 mV at reltol 1e-4 and -0.225 mV at 1e-5 and at 1e-6
-  (schematic: +0.025 and -0.075 mV); tt and ss_cold give the same figure at 1e-6. Each strobe
-  pulls the latch inputs down by 160 to 225 mV at ff_hot, and at 1e-4 about 0.006 mV of
-  charge error stays on the inputs' difference per strobe while every decision goes the same
-  way, 0.39 mV by the trip, as in the full 1024-step conversion. Not fixed here: the figure of
-  the row comes from the project's reltol.
+- **At ff_hot `decide` reads 0.10 to 0.15 mV high at ngspice's reltol of 1e-4.** On the
+  extracted core the static trips at pix 0.7, 1.2 and 1.7 V are -0.026, -0.075 and -0.075 mV at
+  reltol 1e-4 and -0.176, -0.176 and -0.225 mV at 1e-5; at 1.7 V, 1e-6 gives -0.225 mV too (at
+  0.7 and 1.2 V the run stops at the ramp's jump to the staircase, timestep too small). The
+  schematic gives +0.025 mV at 1e-4 and -0.025 to -0.075 mV at 1e-5 and 1e-6 (pix 1.7 V), and tt
+  and ss_cold give the same figure at 1e-6 as at 1e-4 (extracted, pix 1.7 V). Each strobe pulls
+  the latch inputs down by 160 to 225 mV at ff_hot, and at 1e-4 about 0.006 mV of charge error
+  stays on the inputs' difference per strobe while every decision goes the same way, 0.39 mV by
+  the trip, as in the full 1024-step conversion. Not fixed here: the row's figure comes from the
+  project's reltol.
 - **The extracted core trips 0.14 to 0.16 mV low at ff_hot.** Measured where the outputs return
   to their auto-zero difference, pix 1.7 V: -0.14 mV at reltol 1e-4 and -0.16 mV at 1e-6 on the
-  extracted core, against -0.01 to +0.004 mV on the schematic; -0.03 mV at tt and +0.01 mV at
+  extracted core (-0.09 and -0.12 mV at pix 0.7 and 1.2 V, 1e-5), against -0.01 to +0.004 mV on the schematic; -0.03 mV at tt and +0.01 mV at
   ss_cold. Deleting all the extracted wiring capacitance gives +0.045 mV, so it is wiring, and
   it sits mostly in the charge that the gates keep at the auto-zero release: (inam - inap) -
   (inbm - inbp) is 0.094 mV (gate-referred) above the schematic's 9 ns after it, about
