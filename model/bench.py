@@ -202,9 +202,10 @@ def amplify(dvdd):
 
 
 def unit_formula(unit):
-    """The kit's own expression for a MIM capacitor's value, as a node voltage."""
-    width, length = unit
-    return (f"{{sw_cap_mim_ca * ({width:g} + sw_cap_mim_dw * 1e6) * ({length:g} + sw_cap_mim_dw * 1e6)}}")
+    """The kit's own expression for one plate's value (its capacitors in parallel), as a node
+    voltage."""
+    width, length, count = unit
+    return (f"{{{count} * sw_cap_mim_ca * ({width:g} + sw_cap_mim_dw * 1e6) * ({length:g} + sw_cap_mim_dw * 1e6)}}")
 
 
 def transfer_run(circuit, targets, dvdd, unit):
@@ -362,16 +363,20 @@ def latch_threshold(folder, dvdd):
 
 
 def unit_capacitance(netlist):
-    """The sampler's unit, from the MIM devices on the gate nets: (w, l) in um."""
-    sizes = set()
+    """The sampler's unit, from the MIM devices on the gate nets: (w, l) in um of one drawn
+    capacitor, and how many of them in parallel make one plate (the ramp plate's count on inam)."""
+    sizes, ramp_plate = set(), 0
     for line in Path(netlist).read_text().lower().splitlines():
         words = line.split()
         if "sky130_fd_pr__cap_mim_m3_1" in words and set(words[1:3]) & set(deck.GATES):
             size = dict(word.split("=", 1) for word in words if "=" in word)
             sizes.add((float(size["w"]), float(size["l"])))
+            ramp_plate += set(words[1:3]) == {"inam", "ramp"}
     if len(sizes) != 1:
         raise BenchError(f"the gates' capacitors are not one unit size: {sorted(sizes)}")
-    return sizes.pop()
+    if not ramp_plate:
+        raise BenchError("no capacitor joins inam to the ramp")
+    return (*sizes.pop(), ramp_plate)
 
 
 # BENCH

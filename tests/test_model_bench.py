@@ -35,7 +35,7 @@ def test_every_deck_keeps_the_trip_decks_instances_in_order(extracted):
     found = {path: [name for where, name in trip_instances() if where == path] for path, _ in trip_instances()}
     assert expected == found["spice/column.spice"] + found["benches/supplies.spice"] + found["benches/trip.sp"]
     assert expected[-1] == "xdut" and "xcore" in expected
-    for variant in (bench.static_phases(circuit), bench.transfer_run(circuit, synthetic_moments(), 1.8, (14, 14))[0],
+    for variant in (bench.static_phases(circuit), bench.transfer_run(circuit, synthetic_moments(), 1.8, (10, 10, 2))[0],
                     bench.latch_run(circuit, synthetic_moments()["trip_level"][0], 1.9, 0.45)[0],
                     bench.noise_run(circuit, extracted, 85, 1.8, 0.7)[0]):
         assert deck.kit_instances(variant) == expected
@@ -104,7 +104,17 @@ def test_unit_capacitor_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core inam inap\nX1 inam ramp sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n"
                        "X2 vref vref sky130_fd_pr__cap_mim_m3_1 l=14 w=2\nX3 inap vref sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n.ends\n")
-    assert bench.unit_capacitance(netlist) == (14.0, 14.0)
+    assert bench.unit_capacitance(netlist) == (14.0, 14.0, 1)
+    # Two halves on each plate, as drawn in common centroid: the plate is their sum.
+    netlist.write_text(".subckt core inam inap\nX1 inam ramp sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "X2 inap vref sky130_fd_pr__cap_mim_m3_1 l=10 w=10\nX3 ramp inam sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n"
+                       "X4 inam psig sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends\n")
+    assert bench.unit_capacitance(netlist) == (10.0, 10.0, 2)
+    assert bench.unit_formula((10.0, 10.0, 2)).startswith("{2 * sw_cap_mim_ca")
+    # No capacitor on the ramp.
+    netlist.write_text(".subckt core inam inap\nX1 inam psig sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.unit_capacitance(netlist)
     netlist.write_text(".subckt core inam inap\nX1 inam ramp sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n"
                        "X3 inap vref sky130_fd_pr__cap_mim_m3_1 l=12 w=12\n.ends\n")
     with pytest.raises(bench.BenchError):
