@@ -46,7 +46,7 @@ SENSITIVITY_SPAN = 0.5e-3
 
 # LATCH RUN
 LATCH_STEPS = 80
-LATCH_FINE = 0.05e-3  # ramp-referred, as the trip bench's
+LATCH_FINE = 0.05e-3  # ramp-referred, as the decide bench's staircase
 STROBE_AFTER_STEP = 80e-9
 STEP_PERIOD = 100e-9
 

@@ -370,6 +370,16 @@ coupling report is `layout/coupling.py`.
   refused the deck because its check reads only V, I, R and C lines, braces, quotes and
   `=` values. The pixel is now a PWL voltage source with `{pix}` in it, which is the plainer
   stimulus anyway.
+- **The trip bench's window held no trip for one CI seed.** The first CI run of the mended
+  core stopped `trip_sigma`, `fpn_shift_mc` and `model_agreement_mc` with no value at tt
+  sample 10: its staircase spanned +-3 mV about the ideal trip, and that seed trips +1.74 mV
+  without offset and +3.04 mV with 100 mV of it, so q never went high in the third
+  conversion. The post script refused the run, as it must. The 30-seed sigma is 0.6 to
+  0.8 mV, so +-3 mV held only about four sigma. Fix: 100 steps of 0.1 mV, +-5 mV, instead of
+  120 steps of 0.05 mV; the trip's resolution is +-0.05 mV and a shift's +-0.1 mV, against
+  limits of 0.3 mV and more. That seed, rerun alone from CI's own deck with the new
+  staircase (extracted core): trip +1.742 mV, shift +0.70 mV for +50 mV and -0.70 mV for
+  -50 mV, +1.30 mV for +100 mV (the stretch row is judged at tt without mismatch only).
 
 ## Model bench
 
