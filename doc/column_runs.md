@@ -9,7 +9,9 @@ cases are make targets, which run their benches with
 configuration and adds the benches and rows below, so that signoff judges each figure.
 Every run has its own folder under `build/runs`.
 
-The records were made on 23 December 2026 (UTC) at commit 0cc199a, with no local change to
+The back-to-back and out-of-range records were rerun on 24 December 2026 on the mended
+circuit (commit `4a27579`, each section says so); the power-up margin and the full 1024-step
+conversion were not rerun since the mending. The records were first made on 23 December 2026 (UTC) at commit 0cc199a, with no local change to
 `xschem/`, `spice/`, `rtl/`, `benches/column_logic.sv` or the configuration (the power-up
 run on the schematic in an export of that commit, as the tree had moved on by then). From that
 commit on the configuration judges the drawn core extracted, and the phase-line loads that
@@ -71,13 +73,20 @@ pix 1.7 V (dark). The pixel returns to its reset level after the first window, t
 parks at r0 again, and each window starts 16.5 steps below its own ideal trip. The dark
 conversion starts with q still high from the bright one.
 
-    make backtoback    (101 s)
+    make backtoback
+
+Rerun on the mended circuit (the latch reset on its own level shifter, the replica-biased
+CMFB), in the work tree of commit `4a27579` with documents changed only, on 2 cores beside
+the 8-core mismatch record:
 
 | corner | bright code (ideal) | dark code (ideal) | q before conversion 2 | q after its phi_az | latch input margin |
 |---|---|---|---|---|---|
-| tt | 17 (17) | 17 (17) | 1.80 V | 0.05 mV | 0.546 V |
-| ss_cold | 17 (17) | 17 (17) | 1.62 V | 0.03 mV | 0.342 V |
-| ff_hot | 17 (17) | 17 (17) | 1.98 V | 0.07 mV | 0.463 V |
+| tt | 17 (17) | 17 (17) | 1.80 V | 0.04 mV | 0.550 V |
+| ss_cold | 17 (17) | 17 (17) | 1.62 V | 0.05 mV | 0.416 V |
+| ff_hot | 17 (17) | 17 (17) | 1.98 V | 0.07 mV | 0.476 V |
+
+At `0cc199a`, before the mending, the margins were 0.546, 0.342 and 0.463 V with the same
+codes.
 
 The latch input margin is the closest approach of either latch input to either rail over
 both conversions.
@@ -94,20 +103,22 @@ right or the sequencer's overrange result (1023 with the flag). The held reset p
 read against the pixel 5 ns before S1 opens, and the signal plate 5 ns before S2 opens.
 The latch inputs are watched from the end of auto-zero to the end of the conversion.
 
-    make outofrange    (81 s)
+    make outofrange
+
+Rerun on the mended circuit, as the back-to-back run above:
 
 | corner | pix | code (ideal) | S1 plate less pixel | S2 plate less pixel | latch inputs, low to high | margin |
 |---|---|---|---|---|---|---|
-| tt | 0.6 V | 17 (17) | 0.07 uV | 7.0 uV | 0.547 to 1.145 V | 0.547 V |
-| tt | 1.8 V | 17 (17) | 0.07 uV | 15.3 uV | 0.555 to 1.038 V | 0.555 V |
-| ss_cold | 0.6 V | 17 (17) | 0.04 uV | 5.5 uV | 0.656 to 1.277 V | 0.343 V |
-| ss_cold | 1.8 V | 17 (17) | 0.04 uV | 37.3 uV | 0.678 to 1.234 V | 0.386 V |
-| ff_hot | 0.6 V | 17 (17) | 0.10 uV | 9.2 uV | 0.463 to 1.053 V | 0.463 V |
-| ff_hot | 1.8 V | 17 (17) | 0.10 uV | 12.7 uV | 0.469 to 0.907 V | 0.469 V |
+| tt | 0.6 V | 17 (17) | 0.07 uV | 11.3 uV | 0.550 to 1.143 V | 0.550 V |
+| tt | 1.8 V | 17 (17) | 0.07 uV | 23.5 uV | 0.576 to 1.101 V | 0.576 V |
+| ss_cold | 0.6 V | 17 (17) | 0.04 uV | 4.6 uV | 0.603 to 1.203 V | 0.417 V |
+| ss_cold | 1.8 V | 17 (17) | 0.04 uV | 28.4 uV | 0.650 to 1.181 V | 0.439 V |
+| ff_hot | 0.6 V | 17 (17) | 0.08 uV | 12.2 uV | 0.476 to 1.063 V | 0.476 V |
+| ff_hot | 1.8 V | 17 (17) | 0.08 uV | 16.8 uV | 0.480 to 0.982 V | 0.480 V |
 
 Verdict: met at every corner and level. Both codes are exact, so the overrange result was
-not needed. Both plates settle far inside 1 mV, and the latch inputs stay at least 0.34 V
-from either rail (limit 0.2 V, D6). S1 samples the reset level, which is 1.7 V in both
+not needed. Both plates settle far inside 1 mV, and the latch inputs stay at least 0.41 V
+from either rail (limit 0.2 V, D6); at `0cc199a` the least margin was 0.34 V. S1 samples the reset level, which is 1.7 V in both
 cases, so only S2 sees a level beyond the range; a reset level beyond it was not run. At
 pix 1.8 V the window lies below the parked ramp, at 0.38 to 0.41 V.
 

@@ -11,8 +11,8 @@ is AC-coupled, so no trim is needed.
 
 Every figure below says where it comes from: the extracted core (the drawn preamp, CMFB and
 sampler, extracted with capacitance by `signoff`, with the bias, latch, level shifters and
-NOR gate as schematics with junction areas), the schematic, or the Python model. The CI
-figures come from the `.ci/run` that the README's results name. Noise figures are
+NOR gates as schematics with junction areas), the schematic, or the Python model. The CI
+figures come from the `.ci/run` that the README's results name (commit `4a27579`). Noise figures are
 .noise estimates: ngspice has no periodic noise analysis, and its devices are silent in a
 transient.
 
@@ -57,6 +57,11 @@ as a level four cycles later, and commits the first count that saw q high with i
 flag. A window without a decision gives code 1023 and the overrange flag. In reset the
 sequencer holds phi_az and phi1 high, so a column in reset sits in auto-zero.
 
+The latch's inputs are reset to vcm2 (about 0.9 V) in phi_az through g5v0d10v5 NMOS switches,
+driven from a level shifter of their own at AVDD swing. The core's auto-zero switches take
+phi_az through two NOR gates with a 3 x 3 um MIM delay, so the latch inputs are released 0.24
+to 1.04 ns before the gates (schematic).
+
 ## Electrical characteristics
 
 Binding rows of the specification, from the CI run. Min, typ and max are the three corners
@@ -65,35 +70,41 @@ Binding rows of the specification, from the CI run. Min, typ and max are the thr
 | figure | limit | ss_cold | tt | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
 | wrong decisions at 1 mV overdrive, 100 ns strobe (pix 0.7, 1.2, 1.7 V) | 0 | 0 | 0 | 0 | extracted | `decide` |
-| latch decision after the strobe at 1 mV (ns) | 8 | 2.1 to 2.4 | 2.8 to 3.0 | 5.2 to 5.5 | extracted | `decide` |
-| static trip, ramp-referred, pix 0.7 / 1.2 / 1.7 V (mV) | | +0.12 / +0.37 / +0.62 | +0.12 / +0.42 / +0.72 | +0.08 / +0.37 / +0.67 | extracted | `decide` |
-| trip shift for 50 mV pixel offset (mV) | +-0.5 | | +0.15 | | extracted | `trip` |
-| trip shift for 50 mV, mean +- 3 sigma, 30 seeds (mV) | +-2 | | -0.72 to +0.92 | | extracted | `trip` |
-| trip sigma after auto-zero, pix 0.7 V, 30 seeds (mV) | 1 | | 0.79 | | extracted | `trip` |
-| preamp DC gain with the latch load (dB) | >= 34 | 40.1 | 37.6 | 35.3 | extracted | `gain` |
-| output time constant (ns) | budget 50 | 48.7 | 44.9 | 39.4 | extracted | `gain` |
-| input-referred noise 1 Hz to 1 GHz at 85 C, a .noise estimate (uV) | 800 | 191 | 204 | 223 | extracted | `noise` |
-| power, whole column over one conversion (uW) | 150 | | 122.0 | | extracted | `power` |
-| code error, ten levels x two offsets (LSB) | +-1 | | 0 to +1 | | extracted | `column` |
-| code error, three levels x two offsets (LSB) | +-1 | 0 to +1 | 0 to +1 | 0 to +1 | extracted | `column` |
-| CMFB phase margin (deg) | >= 45 | 90.1 | 72.7 | 70.9 | schematic | `loops` |
-| auto-zero loop phase margin (deg) | >= 45 | 92.9 | 89.1 | 88.2 | schematic | `loops` |
-| start-up from a 1 us supply ramp (us) | 5 | 3.0 | 1.4 | 1.6 | extracted | `startup` |
-| power-up, 4 us reset, one conversion at pix 0.7 V (LSB) | +-1 | 0 | 0 | 0 | extracted | `powerup` |
-| model's trip shift less the transistors' (mV) | +-0.3 | -0.02 | -0.03 | +0.01 | model, extracted | `model` |
-| the same, 10 mismatch samples (mV) | +-0.3 | | -0.10 to +0.06 | | model, extracted | `model` |
+| latch decision after the strobe at 1 mV (ns) | 8 | 2.0 | 2.8 | 5.5 to 5.6 | extracted | `decide` |
+| static trip less the ideal, ramp-referred, pix 0.7 / 1.2 / 1.7 V (mV, own row) | +-0.25 | +0.024 / -0.025 / -0.025 | -0.025 / -0.025 / -0.075 | -0.026 / -0.075 / -0.075 | extracted | `decide` |
+| conversion gain less one, static trips at pix 0.7 and 1.7 V (%, own row) | +-0.1 | +0.005 | +0.000 | +0.010 | extracted | `convgain` |
+| trip shift for 50 mV pixel offset, +50 / -50 mV (mV) | +-0.5 | | +0.30 / -0.20 | | extracted | `trip` |
+| trip shift for 50 mV, mean +- 3 sigma, 30 seeds (mV) | +-2 | | -1.37 to +1.28 | | extracted | `trip` |
+| trip sigma after auto-zero, pix 0.7 V, 30 seeds (mV) | 1 | | 0.56 | | extracted | `trip` |
+| preamp DC gain with the latch load (dB) | >= 34 | 40.0 | 37.3 | 35.0 | extracted | `gain` |
+| output time constant (ns) | budget 50 | 47.1 | 42.5 | 37.2 | extracted | `gain` |
+| input-referred noise 1 Hz to 1 GHz at 85 C, a .noise estimate (uV) | 800 | 188 | 207 | 228 | extracted | `noise` |
+| power, whole column over one conversion (uW) | 150 | | 124.9 | | extracted | `power` |
+| code error, ten levels x two offsets (LSB) | +-1 | | 0 | | extracted | `column` |
+| code error, three levels x two offsets (LSB) | +-1 | 0 | 0 | 0 | extracted | `column` |
+| latch inputs over the preamp's saturated swing (V) | 0.2 to DVDD - 0.2 | 0.60 to 1.23 | 0.55 to 1.17 | 0.47 to 1.10 | extracted | `column` |
+| output common mode less vocm, amplification phase, 30 seeds (mV, own row) | +-150 | -73 to +94 | | | extracted | `outcm` |
+| latch inputs started 100 mV apart, difference 1 ns before phi_az falls (mV, own row) | +-0.1 | -1.4e-9 | -4.3e-9 | -1.3e-8 | schematic | `latch_reset` |
+| CMFB phase margin (deg) | >= 45 | 61.1 | 62.3 | 64.1 | schematic, extracted loads | `loops` |
+| auto-zero loop phase margin (deg) | >= 45 | 90.7 | 87.9 | 87.4 | schematic, extracted loads | `loops` |
+| start-up from a 1 us supply ramp (us) | 5 | 2.56 | 2.48 | 2.38 | extracted | `startup` |
+| power-up, 4 us reset, one conversion at pix 0.7 V (LSB, own row) | +-1 | 0 | 0 | 0 | extracted | `powerup` |
+| model's trip shift less the transistors' (mV) | +-0.3 | +0.03 | -0.05 | +0.08 | model, extracted | `model` |
+| the same, 10 mismatch samples (mV) | +-0.3 | | -0.08 to +0.10 | | model, extracted | `model` |
 
 Stretch rows, printed and gating nothing:
 
 | figure | limit | ss_cold | tt | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| trip shift for 100 mV pixel offset (mV) | +-1 | | +0.30 | | extracted | `trip` |
-| input-referred noise at 27 C, a .noise estimate (uV) | 500 | 167 | 179 | 194 | extracted | `noise` |
+| trip shift for 100 mV pixel offset (mV) | +-1 | | +0.50 | | extracted | `trip` |
+| input-referred noise at 27 C, a .noise estimate (uV) | 500 | 166 | 184 | 200 | extracted | `noise` |
 
 The power figure includes the five level shifters and the 5 uA reference current. The
 `loops` bench breaks its loops inside the core, so it wires the core's three cells from their
-schematics with estimated wire loads. The conversion gain Csig/Cramp from the `column` runs
-is 1.000 to 1.005.
+schematics, with every net loaded by its extracted capacitance. The `trip` bench steps the
+ramp 0.1 mV at a time over +-5 mV, so its trips and shifts are quantised to 0.1 mV; `decide`
+and `convgain` step 0.05 mV over +-3 mV. At ff_hot the static trips read 0.10 to 0.15 mV
+higher at CI's reltol of 1e-4 than at 1e-5 (solver error, `doc/failures.md`).
 
 ## Trip-point error and noise, by term
 
@@ -107,39 +118,46 @@ output's lag from the AC time constant. Its agreement with the transistors:
 ![model against transistors](model_agreement.png)
 
 The same runs give the terms of the trip at pix 0.7 V without offset (a 1 V signal), over
-the 10 mismatch samples at tt (`make model`, extracted core). Each term is ramp-referred:
+the 10 mismatch samples at tt: CI's own `model` runs on the extracted core, summarised by
+`model/summary.py` on that run's folders (the same runs as `make model`). Each term is
+ramp-referred:
 
 | term | what it holds | mean (mV) | sigma (mV) |
 |---|---|---|---|
-| capacitor ratio | (Csig/Cramp - 1) x 1 V, Csig/Cramp from AC on inam | +0.05 | 0.55 |
-| injection mismatch | the four gates' steps when auto-zero opens, and S1's onto the held plate | +0.20 | 0.22 |
-| latch offset over gain | the latch's threshold from a forced-gate run, over the preamp's gain | +0.08 | 0.21 |
+| capacitor ratio | (Csig/Cramp - 1) x 1 V, Csig/Cramp from AC on inam | -0.10 | 0.50 |
+| injection mismatch | the four gates' steps when auto-zero opens, and S1's onto the held plate | -0.15 | 0.25 |
+| latch offset over gain | the latch's threshold from a forced-gate run, over the preamp's gain | -0.01 | 0.21 |
 | pair and tail | the pairs' large-signal remainder and the auto-zero residue | 0.00 | 0.00 |
-| coupling and offset | phase lines, the signal plate's phi1 charge, the outputs onto the gates, the reset sample | -0.36 | 0.04 |
-| hold drift and lag | the floating gates' drift to the strobe, the output's lag behind the staircase | +0.09 | 0.01 |
-| root sum of the sigmas | | | 0.63 |
+| coupling and offset | phase lines, the signal plate's phi1 charge, the outputs onto the gates, the reset sample | +0.14 | 0.03 |
+| hold drift and lag | the floating gates' drift to the strobe, the output's lag behind the staircase | +0.07 | 0.01 |
+| root sum of the sigmas | | | 0.60 |
 
-The model's own trip has a sigma of 0.37 mV over these 10 samples, against 0.38 mV for the
-transistors of the same samples and 0.79 mV for CI's 30 (`trip_sigma`): the capacitor
-ratio dominates, and auto-zero leaves nothing of the pairs' and tails' mismatch at this
-level. The pairs' large-signal transfer appears only with pixel offset: it gives +0.31,
-+0.38 and -0.54 mV of the shift at 100 mV in samples 5, 6 and 9, which a model with the
-transconductances at balance would miss (D7 of the review). The hold drift
-is mostly ngspice's gmin across the gates' junctions, a simulator effect that the trip
-bench sees too (E5 of the review).
+The model's own trip has a sigma of 0.72 mV over these 10 samples, against 0.77 mV for the
+transistors of the same samples and 0.56 mV for CI's 30 (`trip_sigma`): the capacitor ratio
+dominates, and auto-zero leaves nothing of the pairs' and tails' mismatch at this level.
+With pixel offset two more things appear. The offset term, the reset sample's weight through
+pair B against the signal's through pair A, is +1.41 mV of the 100 mV shift without mismatch,
+which the couplings take back to +0.50 mV, and it ranges from +0.50 to +2.73 mV over the 10
+samples: the two pairs' transconductances and the reset-to-signal ratio do not match, and the
+50 mV shift's spread under mismatch (-1.37 to +1.28 mV at mean +- 3 sigma in CI) is mostly
+this. The pairs' large-signal transfer gives +0.83, +0.67 and -0.47 mV of the 100 mV shift in
+samples 5, 6 and 9, which a model with the transconductances at balance would miss (D7 of the
+review). The hold drift is mostly ngspice's gmin across the gates' junctions, a simulator
+effect that the trip bench sees too (E5 of the review).
 
 Noise, ramp-referred, in uV rms: the amplifier's thermal and flicker noise from the model's
 .noise run (an estimate, the same definition as the `noise` row) and the kT/C that auto-zero
-and S1 freeze on the gates and the held plate, which .noise cannot see.
+and S1 freeze on the gates and the held plate, which .noise cannot see. Each plate's
+capacitance is the sum of its two drawn halves.
 
 | corner | temp | .noise estimate | frozen, auto-zero | frozen, S1 | total |
 |---|---|---|---|---|---|
-| tt | 27 C | 181 | 311 | 140 | 386 |
-| tt | 85 C | 207 | 339 | 153 | 426 |
-| ss_cold | 27 C | 169 | 290 | 132 | 361 |
-| ss_cold | 85 C | 193 | 317 | 144 | 398 |
-| ff_hot | 27 C | 197 | 334 | 149 | 416 |
-| ff_hot | 85 C | 225 | 365 | 162 | 458 |
+| tt | 27 C | 186 | 307 | 137 | 384 |
+| tt | 85 C | 209 | 336 | 149 | 423 |
+| ss_cold | 27 C | 168 | 286 | 129 | 356 |
+| ss_cold | 85 C | 191 | 313 | 141 | 393 |
+| ff_hot | 27 C | 203 | 332 | 145 | 415 |
+| ff_hot | 85 C | 230 | 362 | 159 | 458 |
 
 The frozen kT/C (about 0.34 mV at 27 C) is the larger part, so a 1 mV overdrive is about
 2.6 sigma of the total noise at 27 C.
@@ -147,27 +165,27 @@ The frozen kT/C (about 0.34 mV at 27 C) is the larger part, so a 1 mV overdrive 
 ## Conversion sweep
 
 `make conv` runs 10-bit conversions on the model: 1000 columns drawn from the terms above
-(fixed seed 1), every input from -6 to +1030 mV of reset-to-signal difference in steps of
-1/8 LSB, each conversion with its own noise draw (386 uV rms, thermal and frozen). The
-gates' hold drift is left out: in the simulator it is mostly gmin, and the full 1024-step
-record on the schematic at gmin 1e-15 tripped within 0.10 mV of the 32-step window
-(`doc/column_runs.md`).
+(fixed seed 1, on the summary of CI's model runs), every input from -6 to +1030 mV of
+reset-to-signal difference in steps of 1/8 LSB, each conversion with its own noise draw
+(384 uV rms, thermal and frozen). The gates' hold drift is left out: in the simulator it is
+mostly gmin, and the full 1024-step record on the schematic at gmin 1e-15 tripped within
+0.10 mV of the 32-step window (`doc/column_runs.md`).
 
 | figure | noise-free | with noise, one conversion a step |
 |---|---|---|
-| INL, endpoint line, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.0 |
-| DNL, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.1 |
+| INL, endpoint line, every column (LSB) | -0.12 to +0.12 | -0.99 to +0.89 |
+| DNL, every column (LSB) | -0.12 to +0.12 | -1.0 to +1.25 |
 | INL and DNL of the mean column (LSB) | within +-0.004 | within +-0.03 |
-| missing codes | none | 1 code in 1 of 1000 columns |
-| column FPN at pix 1.7 / 1.2 / 0.7 V (mV) | 0.31 / 0.41 / 0.62 | 0.44 at code 501 |
-| conversion gain, mean and sigma | 1.00002, 0.055 % | |
+| missing codes | none | 1 code in each of 3 of 1000 columns |
+| column FPN at pix 1.7 / 1.2 / 0.7 V (mV) | 0.34 / 0.42 / 0.60 | 0.45 at code 501 |
+| conversion gain, mean and sigma | 0.99988, 0.050 % | |
 
 The model is linear in the signal, so its noise-free INL and DNL are zero to the sweep's
 1/8 LSB resolution. With noise, a code can be skipped by chance in a sweep with eight
-conversions a code, which is what the one missing code is: none is missing without
-noise. The column FPN grows toward the dark end of the range (pix 0.7 V) because the
-capacitor ratio's error scales with the signal. Every column reads about 0.2 LSB high on
-average (the offsets' mean and the 0.25 mV lag of the 1 mV staircase).
+conversions a code, which is what the missing codes are: none is missing without noise. The
+column FPN grows toward the dark end of the range (pix 0.7 V) because the capacitor ratio's
+error scales with the signal. Every column reads about 0.1 to 0.2 LSB high on average (the
+0.22 mV lag of the 1 mV staircase and the offsets' mean).
 
 ![transfer](transfer.png)
 
@@ -185,12 +203,20 @@ seeds on the extracted core give 0.79 mV and -0.72 to +0.92 mV.
 
 ![core layout](core_layout.png)
 
-The core (preamp, CMFB, sampler) is 48.4 um wide and 196.3 um high, drawn by
+The core (preamp, CMFB, sampler) is 45.8 um wide and 234.1 um high, drawn by
 `layout/core.tcl` with the kit's own device generators in Magic. It is DRC clean in the
-kit's KLayout deck and Magic's rules, and LVS matches (67 devices, 23 ports). The bias,
-latch, level shifters and the NOR gate are not drawn. The 2 x 4 MIM array (400 fF units) is
-common centroid, with the reset unit only beside units on vref, and the two input pairs and
-their tails are interdigitated with dummies.
+kit's KLayout deck and Magic's rules, and LVS matches (80 devices, 23 ports; `signoff run
+signoff/core.toml`). The bias, latch, level shifters and the NOR gates are not drawn. The
+capacitor array is common centroid: sixteen 10 x 10 um MIM halves of about 206 fF in two
+columns of eight, each 400 fF unit two halves, every gate's and every plate's halves
+point-symmetric about the array's centre (`make layout` prints each centroid's offset,
+0.000 um for all), the reset halves beside halves on vref only, and capm dummies on all four
+sides. Top to bottom, left then right: B+ / ref, B+ / rst, A+ / A+, ramp / sig, sig / ramp,
+A+ / A+, rst / B+, ref / B+. The two input pairs and their tails are interdigitated with
+dummies. The pixel line enters the reset-plate switch away from the pairs' gate straps, and
+a short shielded pix stub onto inbp (0.160 fF) cancels the switch's own 0.087 fF from pix
+onto the held plate; the coupling report of the CI run's extraction sums the systematic trip
+at +0.077 mV at signals of 0 V and 1 V.
 
 ## Sequencer
 
@@ -222,6 +248,9 @@ output is unknown while reset is held.
 - **Power-up.** Hold the sequencer in reset for 4 us from the start of the supply ramp
   before the first conversion; the column auto-zeroes while held. The `powerup` row shows
   the code exact at every corner after a 1 us ramp of both supplies and iref.
-- **Digital correction.** The extracted column trips 0.1 to 0.7 mV late (coupling of the
-  phase lines and outputs onto the gates), the same in every column of a row; a
-  column-offset correction downstream removes it and the column FPN.
+- **Digital correction.** The extracted column's systematic trip is within 0.075 mV of the
+  ideal at every level and corner, so no correction is needed for it. What remains is the
+  column FPN in the model: 0.34 mV sigma at pix 1.7 V, the offsets alone, to 0.60 mV at
+  pix 0.7 V, where the capacitor ratio's gain error (0.05 % sigma) adds to them. A
+  per-column offset correction downstream removes the offset part; a per-column gain term
+  removes the rest.

@@ -302,6 +302,15 @@ coupling report is `layout/coupling.py`.
 - **Output wiring grew to 15.1 fF on outm** (13.9 fF before), mostly the longer leg of the outm
   riser; tau at ss_cold is 49.4 ns against its 50 ns budget (`gain`, extracted).
 
+- **The output time constant reached 51.4 ns at ss_cold** once the replica-biased CMFB raised
+  the gain there and the new array's outputs carried their wiring (`gain`, extracted; budget
+  50 ns). Fix: the gain resistor's nine segments 145 um instead of 155 um (1.18 MOhm): 42.5,
+  47.1 and 37.2 ns at tt, ss_cold and ff_hot, for 37.3, 40.0 and 35.0 dB.
+- **The CMFB's sense devices at L = 3 um did not fit the output row.** The longer gates widened
+  the row, and at its old centre the layout no longer passed DRC and LVS. Fix: the output
+  row's centre moved right to x = 25.2 um; DRC and LVS are clean for a centre from 25.15 to
+  25.25 um only, so the value carries no margin for a wider row.
+
 ## Sequencer and benches
 
 - **The first conversions after the operating point tripped up to 1.2 mV away from the
@@ -425,4 +434,9 @@ coupling report is `layout/coupling.py`.
   `fpn_shift_tt`; its trip left the trip bench's window, the row had no value, and signoff's
   faults check, which counts only a row measured and missed, failed. Fix: the fault names
   `powerup_conversion`, whose window overranges and gives a code error of 1006 LSB.
-
+- **The frozen kT/C came out about 1.4 times too high on the common-centroid array.** The model
+  bench took one plate's capacitance from the MIM device on the gate nets, which after the
+  redraw is one of the plate's two halves, so kT/C used half the capacitance (sqrt(2) too
+  much noise) and the gates' capacitance for the frozen charge was half too. Fix: the bench
+  counts the capacitors joining inam to the ramp and takes a plate as that many halves in
+  parallel; its test holds a two-half plate. Frozen kT/C at tt, 27 C is 336 uV after the fix.

@@ -6,11 +6,12 @@ circuit is unchanged at `3adc425`, unless a section names another commit. The sc
 the xschem netlists with junction areas and the gain resistor's sidewall estimate. The
 core's and the phase lines' estimated wire loads left the SPICE levels when the core was
 drawn, so these runs have none. Each record ran in a clean export of its commit
-(`git archive`), with `runs/crossings.toml` and the Makefile section added. The sections on
-the model, the conversion sweep and the planted faults are the exception: they ran on the
-extracted core, in the work tree of commit `ceaf436` with the files of that
-commit, and say so. So is most of the mismatch section, whose runs on the extracted core
-were made in the work tree of `a396ec0`'s circuit with the analysis scripts added.
+(`git archive`), with `runs/crossings.toml` and the Makefile section added. The crossings
+and corners sections describe the core before its mending (section 8 of the architecture)
+and were not rerun on it. The sections on mismatch, the model, the conversion sweep and the
+planted faults are on the extracted core of the mended design, commit `4a27579`, and say
+which run made each figure; the mismatch section keeps, below its new record, the
+investigation made on the core as drawn at `a396ec0`.
 
 ## Mismatch (`make mc`, `make mc_corners`)
 
@@ -338,64 +339,59 @@ corners that each row names.
 
 ## Model (`make model`)
 
-The `model` bench at the three corners and over seeds 1 to 10 at tt, on the extracted core,
-in the work tree of commit `ceaf436` (latch run centred, the DC sweep
-widened to +-23 mV of ramp), then the summary:
+The `model` bench at the three corners and over seeds 1 to 10 at tt, on the extracted core:
+these are CI's own runs, in the CI run of commit `4a27579` that the README's results name.
+`make model` runs the same bench with the same corners and seeds; here its summary step ran
+on CI's run folders, linked into the layout it expects:
 
-    signoff sim signoff/kokcolumncds.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/corners
-    signoff sim signoff/kokcolumncds.toml model --corner tt --samples 10 -j 5 --out build/model/mc
-    python3 model/summary.py build/model build/model/summary.json doc/model_agreement.png
+    mkdir -p build/model_ci/corners/spec/model build/model_ci/mc/spec/model
+    ln -s .../spec/model/tt build/model_ci/corners/spec/model/tt     # and ss_cold, ff_hot, tt_sample_1 to 10 under mc
+    python3 model/summary.py build/model_ci build/model_ci/summary.json doc/model_agreement.png
 
-`make model` runs the same three commands on 4 cores. Each run took 5.3 to 6.1 minutes on
-one core, about 4 of them for the trip and sampling transients; the two commands together
-took 18 minutes on 8 cores.
+Each run took 7.0 to 8.1 minutes on one core in CI, beside seven others.
 
-Each run holds the trip deck itself (its transistors' trip, as the `trip` bench measures it),
-then the sampling run, the DC transfers, the forced-gate latch run and the noise runs at
-27 C and 85 C, all on the trip deck's instances in its order. Trip and shifts in mV,
-ramp-referred; transistors against model; the error is the row's figure:
+Each run holds the trip deck itself (its transistors' trip, as the `trip` bench measures it,
+on its 0.1 mV staircase), then the sampling run, the DC transfers, the forced-gate latch run
+and the noise runs at 27 C and 85 C, all on the trip deck's instances in its order. Trip and
+shifts in mV, ramp-referred; transistors against model; the error is the row's figure:
 
 | run | trip, transistors | trip, model | shift 50 / 100, transistors | shift 50 / 100, model | error | fingerprint (uV) |
 |---|---|---|---|---|---|---|
-| tt | +0.1247 | +0.1688 | +0.149 / +0.299 | +0.145 / +0.267 | -0.032 | 0.008 |
-| ss_cold | +0.1239 | +0.1126 | +0.150 / +0.250 | +0.126 / +0.226 | -0.024 | 0.025 |
-| ff_hot | +0.0757 | +0.0091 | +0.150 / +0.300 | +0.161 / +0.296 | +0.011 | 0.001 |
-| seed 1 | +0.0237 | +0.0097 | -0.200 / -0.250 | -0.221 / -0.281 | -0.031 | 0.007 |
-| seed 2 | +0.6256 | +0.6025 | -0.100 / -0.151 | -0.088 / -0.141 | +0.012 | 0.008 |
-| seed 3 | -0.3272 | -0.3370 | -0.150 / -0.449 | -0.117 / -0.429 | +0.033 | 0.007 |
-| seed 4 | +0.2747 | +0.3115 | +0.199 / +0.349 | +0.184 / +0.343 | -0.015 | 0.007 |
-| seed 5 | +0.2247 | +0.2362 | +0.600 / +1.299 | +0.528 / +1.216 | -0.083 | 0.008 |
-| seed 6 | -0.1753 | -0.1408 | +0.200 / +0.449 | +0.101 / +0.369 | -0.099 | 0.009 |
-| seed 7 | -0.3273 | -0.3328 | +0.100 / -0.149 | +0.117 / -0.131 | +0.018 | 0.006 |
-| seed 8 | +0.2238 | +0.2270 | +0.500 / +0.700 | +0.429 / +0.645 | -0.071 | 0.006 |
-| seed 9 | +0.5737 | +0.5359 | -0.500 / -1.250 | -0.440 / -1.215 | +0.060 | 0.007 |
-| seed 10 | -0.4263 | -0.4221 | +0.350 / +0.800 | +0.270 / +0.713 | -0.087 | 0.006 |
+| tt | -0.0500 | -0.0259 | +0.300 / +0.500 | +0.253 / +0.471 | -0.047 | 0.014 |
+| ss_cold | +0.0487 | -0.0062 | +0.200 / +0.400 | +0.231 / +0.420 | +0.031 | 0.024 |
+| ff_hot | -0.0509 | -0.0698 | +0.200 / +0.500 | +0.280 / +0.528 | +0.080 | 0.007 |
+| seed 1 | -1.1510 | -1.0637 | +0.900 / +1.700 | +0.844 / +1.621 | -0.079 | 0.014 |
+| seed 2 | -0.1520 | -0.1818 | +0.100 / +0.400 | +0.205 / +0.402 | +0.105 | 0.014 |
+| seed 3 | -0.5500 | -0.5087 | -0.100 / -0.200 | -0.127 / -0.213 | -0.027 | 0.015 |
+| seed 4 | -0.5500 | -0.4866 | +0.500 / +0.900 | +0.423 / +0.835 | -0.077 | 0.014 |
+| seed 5 | -0.1470 | -0.1568 | +0.400 / +1.199 | +0.392 / +1.200 | -0.008 | 0.008 |
+| seed 6 | -0.3500 | -0.3365 | +0.500 / +1.400 | +0.518 / +1.366 | -0.034 | 0.015 |
+| seed 7 | +0.2470 | +0.2204 | -0.000 / -0.100 | -0.011 / -0.129 | -0.029 | 0.012 |
+| seed 8 | +0.4490 | +0.4644 | +0.400 / +1.000 | +0.383 / +0.929 | -0.071 | 0.013 |
+| seed 9 | +0.0510 | +0.0344 | -0.100 / -0.400 | -0.043 / -0.379 | +0.057 | 0.019 |
+| seed 10 | +1.7420 | +1.6209 | +0.701 / +1.302 | +0.653 / +1.243 | -0.059 | 0.010 |
 
-The transistors' trips of seeds 1 to 10 equal, to the printed digits, the `trip` bench's
-`trip_mv` for the same seeds in the CI run of commit `f3e416d` (+0.0236983, +0.625594,
--0.327216, +0.27468, +0.224673, -0.175282, -0.327259, +0.223786, +0.573727, -0.42625 mV),
-so the model bench's trip deck drew each seed as the trip bench did. Within each run, the
-auto-zero operating points of all six runs agreed within 0.025 uV (the last column; the
-bench fails above 10 uV); in seed 1 the outputs there sit 0.16 mV apart, so the check sees the sample's
-mismatch.
+The transistors' trips of seeds 1 to 10 equal, to every printed digit, the `trip` bench's
+`trip_mv` for the same seeds in the same CI run, so the model bench's trip deck drew each
+seed as the trip bench did. Within each run, the auto-zero operating points of all six runs
+agreed within 0.025 uV (the last column; the bench fails above 10 uV). The trip-sigma
+breakdown and the noise table from these runs are in `doc/datasheet.md`.
 
 Two earlier versions of the model missed by more, both recorded in `doc/failures.md`:
-without the gates' hold drift and the outputs' coupling onto the gates the errors over the
-same seeds reached -0.23 and +0.21 mV, the model's shifts falling about a fifth short of
-the transistors'. The trip-sigma breakdown and the noise table from this run are in
-`doc/datasheet.md`.
+without the gates' hold drift and the outputs' coupling onto the gates the errors reached
+-0.23 and +0.21 mV, the model's shifts falling about a fifth short of the transistors'.
 
 ## Conversion sweep (`make conv`)
 
-`model/conv.py` on the summary above, 1000 columns, seed 1, eight inputs a LSB, with the 22
-whole-column runs of `build/plots/column` (tt, extracted core, commit `72ac175`'s circuit,
-which `ceaf436` keeps) as the transistor points of `doc/transfer.png`:
+`model/conv.py` on the summary above, 1000 columns, seed 1, eight inputs a LSB, with the 34
+whole-column run folders of the same CI run (copied to `build/ci_run/column`; tt, ss_cold
+and ff_hot, extracted core) as the transistor points of `doc/transfer.png`:
 
-    make conv COLUMN_RUNS=build/plots/column/spec/column
+    make conv MODEL_SUMMARY=build/model_ci/summary.json COLUMN_RUNS=build/ci_run/column
 
-It took about a minute. The figures are in `doc/datasheet.md`: noise-free INL and DNL
-within the sweep's 1/8 LSB resolution, no missing code without noise and one code skipped
-by noise in one column, column FPN 0.31, 0.41 and 0.62 mV at pix 1.7, 1.2 and 0.7 V.
+It took 2 s. The figures are in `doc/datasheet.md`: noise-free INL and DNL within the
+sweep's 1/8 LSB resolution, no missing code without noise and one code skipped by noise in
+each of 3 columns, column FPN 0.34, 0.42 and 0.60 mV at pix 1.7, 1.2 and 0.7 V.
 
 ## Planted faults
 
@@ -417,3 +413,20 @@ Each fault was tried on a clone of the project with its patch applied, before CI
   `rtl/seq.sv`): `seq_bench` printed `failures = 96800` (2,520 in the 32-step window and
   94,280 in the 1024-step one).
 
+
+In the CI run of `4a27579` (extracted core), signoff's faults check applied each patch to a
+copy and ran the row it names; each missed its row at every corner that the row runs:
+
+| fault | row | figures in the fault run | limit |
+|---|---|---|---|
+| `bias_diode_length` (the bias block's reference diode at L = 4 um) | `preamp_gain` | 28.9 to 34.2 dB, 2 of 3 corners below | >= 34 dB |
+| `s1_dummy_phase` | `powerup_conversion` | 10 to 1006 LSB | +-1 LSB |
+| `code_at_test` | `sequencer_bench` | 96800 failures | 0 |
+| `array_reset_half_swapped` (a reset half of the array swapped with the A+ half beside it, `layout/core.tcl`) | `conversion_gain` | -0.28 to -0.22 % | +-0.1 % |
+
+The array fault keeps LVS matched: each half stays wired to its own gate and plate. The reset
+plate then sits beside a signal half and diagonal to a ramp half, and A+ loses the signal
+half that cancelled its ramp coupling, so the trip moves with the signal; the coupling report
+on that extraction predicts -3.1 mV at pix 0.7 V against `decide`'s -2.5 mV
+(`doc/failures.md`). The core's own configuration holds the fifth fault, `layout_pair_gate_line`
+(pair A's gate fingers wired to pair B's gate line), which fails LVS.
