@@ -4,8 +4,9 @@ signal-to-ramp ratio alone gives.
 Usage: units.py [--seeds N] BENCH_FOLDER CSV, where BENCH_FOLDER holds the trip bench's sample
 folders of one signoff sim run (run.sp, cells.spice, post.log). For each sample the run's own
 deck is loaded with no analysis, so the kit draws every unit as in the run, and ngspice prints
-each unit's capacitance. The ratio term is (Csig / Cramp - 1) times the run's 1 V signal,
-ramp-referred. With --seeds, seeds 1 to N are drawn from the run's nominal deck, mismatch
+each unit's capacitance. A drawn plate may be several capacitors in parallel (the core's
+array draws each 400 fF unit as two halves); each plate is the sum of its capacitors. The ratio
+term is (Csig / Cramp - 1) times the run's 1 V signal, ramp-referred. With --seeds, seeds 1 to N are drawn from the run's nominal deck, mismatch
 switched on and the seed set as signoff sets them for a sample, with no trip beside them.
 """
 
@@ -45,8 +46,9 @@ def units(cells):
                 plate = nets[1] if nets[0] == gate[0] else nets[0]
                 found[f"c.{path}.{words[0]}.c1"] = (gate[0], plate)
     roles = sorted(found.values())
-    if roles.count(("inam", "psig")) != 1 or roles.count(("inam", "ramp")) != 1 or len(found) != 8:
-        raise ValueError(f"the {cell} has not eight units with one signal and one ramp unit on inam")
+    parts = roles.count(("inam", "psig"))
+    if parts < 1 or roles.count(("inam", "ramp")) != parts or len(found) != 8 * parts:
+        raise ValueError(f"the {cell} has not eight units of equal parts with one signal and one ramp unit on inam")
     return found
 
 
@@ -74,8 +76,10 @@ def read_dump(log, paths):
 
 
 def ratio_term(found, roles):
-    """(Csig / Cramp - 1) x the signal, in mV."""
-    by_role = {role: found[path] for path, role in roles.items()}
+    """(Csig / Cramp - 1) x the signal, in mV, each plate the sum of its capacitors."""
+    by_role = {}
+    for path, role in roles.items():
+        by_role[role] = by_role.get(role, 0.0) + found[path]
     return (by_role[("inam", "psig")] / by_role[("inam", "ramp")] - 1) * SIGNAL * 1e3
 
 

@@ -74,3 +74,30 @@ def test_block_sigmas():
     sigmas = units.block_sigmas(rows)
     assert sigmas["ratio_sigma_seeds_1_to_10_mv"] == pytest.approx(statistics.stdev([seed % 3 for seed in range(1, 11)]))
     assert "ratio_sigma_seeds_31_to_60_mv" not in sigmas
+
+
+HALVES = (HERE / "cases" / "units_extracted_halves.spice").read_text()
+
+
+def test_units_in_halves():
+    found = units.units(HALVES)
+    assert len(found) == 16
+    assert sorted(path for path, role in found.items() if role == ("inam", "psig")) == [
+        "c.xdut.xcore.x79.c1", "c.xdut.xcore.x84.c1"]
+    assert "c.xdut.xcore.x1.c1" not in found
+
+
+def test_halves_sum_to_their_plate():
+    roles = units.units(HALVES)
+    found = {path: 200e-15 for path in roles}
+    found["c.xdut.xcore.x79.c1"] = 200.4e-15  # one signal half 0.2 % large: the plate 0.1 %
+    assert units.ratio_term(found, roles) == pytest.approx(1.0, abs=1e-9)
+    found["c.xdut.xcore.x79.c1"], found["c.xdut.xcore.x117.c1"] = 200e-15, 200.4e-15
+    assert units.ratio_term(found, roles) == pytest.approx(-0.999, abs=1e-3)
+
+
+def test_a_plate_short_of_a_half_fails():
+    with pytest.raises(ValueError):
+        units.units(HALVES.replace("X84 inam xsampler_psig", "X84 inam vref"))
+    with pytest.raises(ValueError):
+        units.units(HALVES.replace("X117 inam ramp sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n", ""))
