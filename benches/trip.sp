@@ -1,8 +1,8 @@
 * trip: trip point and its shift for -50, 0, +50 and +100 mV of pixel offset
 * Four conversions in one transient, the pixel offset 0, +50, +100 and -50 mV in turn, at the
 * low end of the pixel range where the capacitor-ratio error is largest. Each conversion
-* steps the ramp 0.1 mV every 100 ns over 5 mV either side of its ideal trip (a mismatch draw
-* may sit 2.8 mV high with its +100 mV shift, which 3 mV barely held); the post
+* steps the ramp 0.1 mV every 100 ns over 5 mV either side of its ideal trip (with +100 mV of
+* offset one seed of 200 at tt trips 4.25 mV high, outside the 3 mV of earlier runs); the post
 * script takes the trip between the last strobe that saw q low and the first that saw it
 * high, and refers it to the ideal trip from the levels this run simulated. The negative
 * offset comes last, so that the model bench, which runs the first three conversions of this

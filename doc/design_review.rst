@@ -205,7 +205,11 @@ them, on the core as it was then drawn.
        not a circuit fault; the trip bench's window widened to +-5 mV after one CI seed
        tripped outside +-3 mV with 100 mV of offset.
      - ``make mc`` (200 seeds, tt) and ``make mc_corners`` (30 seeds, ss_cold and ff_hot) on
-       the extracted core, outside CI: @@mc@@.
+       the extracted core, outside CI: trip sigma 0.594, 0.545 and 0.627 mV at tt, ss_cold
+       and ff_hot, no sample beyond 4 sigma (none beyond 3 at tt), the 50 mV shift -1.66 to
+       +1.45 mV at mean +- 3 sigma at worst (ss_cold); the per-seed list, the histogram and
+       the mechanism (the MIM ratio draw for the trip, the pairs' weights for the shift) are
+       in ``doc/runs.md``. Met.
    * - L7
      - Nothing measured the conversion gain.
      - Budget unmeasured

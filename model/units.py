@@ -5,9 +5,10 @@ Usage: units.py [--seeds N] BENCH_FOLDER CSV, where BENCH_FOLDER holds the trip 
 folders of one signoff sim run (run.sp, cells.spice, post.log). For each sample the run's own
 deck is loaded with no analysis, so the kit draws every unit as in the run, and ngspice prints
 each unit's capacitance. A drawn plate may be several capacitors in parallel (the core's
-array draws each 400 fF unit as two halves); each plate is the sum of its capacitors. The ratio
-term is (Csig / Cramp - 1) times the run's 1 V signal, ramp-referred. With --seeds, seeds 1 to N are drawn from the run's nominal deck, mismatch
-switched on and the seed set as signoff sets them for a sample, with no trip beside them.
+array draws each 400 fF unit as two halves); each plate is the sum of its capacitors. The
+ratio term is (Csig / Cramp - 1) times the run's 1 V signal, ramp-referred. With --seeds,
+seeds 1 to N are drawn from the run's nominal deck, mismatch switched on and the seed set
+as signoff sets them for a sample, with no trip beside them.
 """
 
 import csv

@@ -28,8 +28,8 @@ simulates its extraction; the latch, bias block, level shifters and gates are no
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit `4a27579`
-(later commits changed documents and `signoff/pending` only), with an empty HOME, on 8 cores
-that nothing else used. The core (preamp, CMFB, sampler) is its drawn layout, extracted with
+(later commits changed documents, `signoff/pending`, comments and the mismatch analysis
+script `model/units.py` with its tests), with an empty HOME, on 8 cores that nothing else used. The core (preamp, CMFB, sampler) is its drawn layout, extracted with
 capacitance by `signoff`; the bias, latch, level shifters and NOR gates stay schematics with
 junction areas, which is why `signoff` labels each row "met on the schematic"; every bench
 that loads the preamp outputs carries the gain resistor's sidewall as an estimated load
@@ -90,8 +90,10 @@ systematic trip at +0.077 mV at signals of both 0 V and 1 V (budget 0.12 mV, slo
 row runs at reltol 1e-4, as every CI bench does.
 
 Records outside CI, each with the run that made it: the mismatch records on the extracted
-core (`make mc`, 200 seeds at tt, and `make mc_corners`, 30 seeds at ss_cold and ff_hot,
-with the outliers' mechanism and `doc/trip_histogram.png`) and the range crossings on the
+core of `4a27579` (`make mc`, 200 seeds at tt: trip sigma 0.594 mV, 50 mV shift -1.27 to
++1.32 mV at mean +- 3 sigma, no sample beyond 3 sigma, `doc/trip_histogram.png`; `make
+mc_corners`, 30 seeds: 0.545 and 0.627 mV, -1.66 to +1.45 and -1.35 to +1.12 mV at ss_cold and
+ff_hot; each seed listed and the spread's mechanism named) and the range crossings on the
 schematic of `0b88bb5`, before the core's mending and not rerun since, in `doc/runs.md`;
 the power-up margin, the bright-then-dark conversion, the pixel beyond its range and the full
 1024-step conversion in `doc/column_runs.md` (schematic, each with its commit). The

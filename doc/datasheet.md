@@ -195,9 +195,20 @@ error scales with the signal. Every column reads about 0.1 to 0.2 LSB high on av
 
 ![trip histogram](trip_histogram.png)
 
-`make mc` ran the `trip` bench at tt on the schematic with 200 fixed seeds: trip sigma
-0.58 mV, the 50 mV shift -0.66 to +0.96 mV at mean +- 3 sigma (`doc/runs.md`). CI's 30
-seeds on the extracted core give 0.79 mV and -0.72 to +0.92 mV.
+Records outside CI on the extracted core of commit `4a27579` (`make mc`, `make mc_corners`,
+`doc/runs.md`), the `trip` bench at pix 0.7 V, in mV:
+
+| record | trip sigma (limit 1) | trip, mean +- 3 sigma | 50 mV shift, mean +- 3 sigma (limit +-2) |
+|---|---|---|---|
+| tt, 200 seeds | 0.594 | -1.79 to +1.77 | -1.27 to +1.32 |
+| ss_cold, 30 seeds | 0.545 | -1.63 to +1.64 | -1.66 to +1.45 |
+| ff_hot, 30 seeds | 0.627 | -1.94 to +1.82 | -1.35 to +1.12 |
+| tt, CI's 30 seeds | 0.556 | -1.66 to +1.67 | -1.37 to +1.28 |
+
+No sample lies beyond 4 sigma, and at tt none beyond 3. The trip's spread is mostly the
+signal-to-ramp capacitor ratio as the kit draws the MIM halves (0.48 mV of the 0.59 mV over
+200 seeds); the 50 mV shift's spread is the unequal weights of the reset sample through pair
+B and the signal through pair A.
 
 ## Drawn core
 

@@ -15,8 +15,8 @@ investigation made on the core as drawn at `a396ec0`.
 
 ## Mismatch (`make mc`, `make mc_corners`)
 
-`make mc` runs the `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, three conversions at
-0, 50 and 100 mV of pixel offset, with seeds 1 to 200 on the extracted core (the bias,
+`make mc` runs the `trip` bench at tt (3.3 V, 1.8 V, 27 C), pix 0.7 V, four conversions at
+0, +50, +100 and -50 mV of pixel offset, with seeds 1 to 200 on the extracted core (the bias,
 latch, level shifters and NOR gate stay schematics). `make mc_corners` runs seeds 1 to 30
 at ss_cold and at ff_hot. `MC_FLAGS=--schematic` puts the schematic core in place of the
 extraction, and `MC_CORES` sets the cores (2 unless given):
@@ -36,12 +36,130 @@ three samples fail the whole record. The worst `trip_mv` is the one farthest fro
 which the sigma row bounds; the worst `shift50_mv` is the one farthest from zero, which the
 +-2 mV row bounds.
 
-Neither target has been run on the extracted core. The core is being mended (section 8 of
-the architecture), and the records will be taken on the mended design. Every change to the
-extracted netlist's devices or their order deals every seed's draw afresh, so the per-seed
-figures below hold for today's core only.
+### The record on the mended core
 
-### Wall time
+Both targets ran in a clean clone of commit `4a27579` (the design of the README's results;
+later commits changed documents and analysis scripts only), the extracted core with the
+other blocks as schematics, on 8 cores, right after that commit's CI run:
+
+    make mc MC_CORES=8            (200 seeds and the nominal run at tt, 1 h 31 min)
+    make mc_corners MC_CORES=8    (30 seeds and the nominal run at ss_cold and at ff_hot, 28 min)
+    python3 model/units.py build/mc/run/spec/trip build/units_mc200/units.csv
+
+Every one of the 263 runs gave a trip inside the bench's +-5 mV window. signoff judged the
+same rows over each record as CI judges its 30 seeds:
+
+| record | samples | trip mean | trip sigma | trip, mean +- 3 sigma | shift50, mean +- 3 sigma | worst trip (seed) | worst shift50 (seed) | beyond 4 sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt, `make mc` | 200 | -0.008 mV | 0.594 mV | -1.79 to +1.77 mV | -1.27 to +1.32 mV | +1.74 mV (10) | +1.4 mV (189) | none |
+| ss_cold, `make mc_corners` | 30 | +0.005 mV | 0.545 mV | -1.63 to +1.64 mV | -1.66 to +1.45 mV | +1.65 mV (10) | -1.20 mV (1) | none |
+| ff_hot, `make mc_corners` | 30 | -0.057 mV | 0.627 mV | -1.94 to +1.82 mV | -1.35 to +1.12 mV | +1.84 mV (10) | -0.90 mV (1) | none |
+
+Limits: `trip_sigma` at most 1 mV, `fpn_shift_mc` -2 to 2 mV at mean +- 3 sigma; both met in
+every record; at ss_cold the 50 mV shift's low end (-1.66 mV) has the least margin. The
+corners reuse seeds 1 to 30, so seeds 10 and 1 lead there as in CI's tt run: each seed draws
+the same devices, and the corner moves a seed's trip by 0.4 mV at most (mean -0.00 mV at
+ss_cold and -0.06 mV at ff_hot against tt).
+`doc/trip_histogram.png` is the tt record's histogram. At tt no trip lies
+beyond 3 sigma of the mean (the farthest, seeds 10 and 158, at +2.95 and -2.94 sigma); the
+30-seed tail of the core before its mending (seed 12 at +2.17 mV) is gone with the redrawn
+array's draws, not by a change that targets it.
+
+### What makes the trip's spread
+
+The capacitor ratio, as before the mending. Each plate is now two 10 x 10 um halves, each
+drawn by the kit with a relative sigma of 0.0047 / sqrt(100 um^2) = 0.047 %; a plate of two
+has 0.033 % and Csig / Cramp 0.047 %, 0.47 mV at the bench's 1 V signal. `model/units.py`
+loads each sample's own deck, prints the halves' capacitances as the kit drew them and
+sums each plate: over the 200 seeds the ratio term (Csig / Cramp - 1) x 1 V has a sigma of
+0.48 mV and a correlation of 0.81 with the trip; the rest (injection, the latch's offset over
+the preamp's gain, couplings) has 0.35 mV. The five largest trips from the mean are each
+led by the ratio (ratio term, rest, in mV): seed 10 +1.15 and +0.59, seed 158 -1.30 and
+-0.45, seed 93 -1.22 and -0.33, seed 51 -0.78 and -0.67, seed 114 -1.19 and -0.16. No rest
+lies beyond 2.7 of its own sigma (the largest, seed 159, -0.91 mV). CI's seeds 1 to 30 draw
+the ratio at 0.51 mV, near the population's.
+
+The model bench split seed 10, the largest trip of CI's seeds, into its terms (`model/seed.py`
+on its sample folder): ratio +1.08 mV, the latch's offset over the gain +0.30 mV, the outputs
++0.21 mV, auto-zero injection +0.18 mV, S1's injection -0.18 mV, the rest within 0.1 mV;
+the model's trip +1.62 mV against the transistors' +1.74 mV.
+
+The 50 mV shift's spread is a different mechanism: the pixel offset moves the reset plate,
+weighed by pair B, and the signal plate, weighed by pair A, and the two weights differ: the
+pairs' transconductances and the reset-to-signal ratio. The model's offset term for 100 mV is
++1.4 mV without mismatch and +0.5 to +2.7 mV over CI's 10 model seeds, against couplings of
+about -1 mV (`doc/datasheet.md`). Seed 189's shift is the largest and is not
+linear in the offset: +1.4 mV for +50 mV, +3.4 mV for +100 mV, -0.7 mV for -50 mV. The model bench split it (`model/seed.py`, its trip within 0.02 mV of the
+transistors'): at +100 mV the offset term gives +2.87 mV, the pairs' large-signal remainder
++1.27 mV (at +50 mV only +0.28 mV, hence the curvature), the outputs +0.34 mV and the
+couplings -1.34 mV; the model's shifts fall 0.15 and 0.22 mV short of the transistors' (the
+`model_agreement_mc` limit is 0.3 mV).
+Its +100 mV conversion tripped +4.25 mV from the ideal, inside the +-5 mV staircase by
+0.75 mV; the +-3 mV staircase of earlier runs would have lost it.
+
+Every seed of the tt record, in mV (trip, `shift50_mv` the larger in magnitude of the +50 and
+-50 mV shifts, and the ratio term from `model/units.py`; the rest is trip less ratio):
+
+| seed | trip | shift50 | ratio | seed | trip | shift50 | ratio | seed | trip | shift50 | ratio | seed | trip | shift50 | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -1.15 | -0.9 | -0.85 | 2 | -0.15 | -0.2 | -0.03 | 3 | -0.55 | +0.3 | -0.40 | 4 | -0.55 | +0.5 | -0.39 |
+| 5 | -0.15 | +0.4 | -0.06 | 6 | -0.35 | +0.5 | -0.33 | 7 | +0.25 | -0.0 | +0.02 | 8 | +0.45 | +0.4 | +0.19 |
+| 9 | +0.05 | -0.1 | -0.12 | 10 | +1.74 | +0.7 | +1.15 | 11 | -0.05 | -0.5 | -0.18 | 12 | +0.45 | +0.2 | +0.33 |
+| 13 | +0.35 | -0.1 | +0.12 | 14 | +0.25 | -0.4 | +0.87 | 15 | +0.35 | -0.6 | +0.41 | 16 | +0.75 | +0.3 | +0.75 |
+| 17 | -0.35 | -0.2 | -0.07 | 18 | -0.55 | -0.4 | -0.16 | 19 | -0.15 | -0.3 | -0.15 | 20 | +0.15 | +0.3 | +0.13 |
+| 21 | -0.15 | -0.3 | -0.31 | 22 | -0.15 | -0.3 | +0.02 | 23 | +0.25 | -0.4 | +0.14 | 24 | -0.45 | +0.8 | -0.51 |
+| 25 | +0.35 | -0.5 | +0.82 | 26 | +0.05 | -0.2 | -0.22 | 27 | -0.05 | +0.1 | -0.62 | 28 | +0.45 | +0.5 | +0.14 |
+| 29 | +0.25 | -0.7 | +0.55 | 30 | -1.15 | -0.4 | -1.28 | 31 | +0.54 | +0.1 | +0.25 | 32 | -0.05 | +0.5 | +0.39 |
+| 33 | +0.24 | +0.3 | +0.24 | 34 | +0.25 | +0.4 | -0.06 | 35 | +1.25 | +0.6 | +1.06 | 36 | -0.15 | -0.2 | -0.19 |
+| 37 | -0.25 | -0.4 | -0.19 | 38 | -0.15 | +0.6 | -0.52 | 39 | -0.05 | -0.7 | -0.06 | 40 | +0.55 | -0.3 | -0.30 |
+| 41 | -0.35 | +0.7 | +0.14 | 42 | +0.65 | -0.4 | +0.10 | 43 | +0.25 | +0.5 | -0.12 | 44 | +0.85 | +0.3 | +0.74 |
+| 45 | +0.75 | -0.1 | +0.17 | 46 | -0.35 | +0.5 | -0.27 | 47 | +0.15 | +0.4 | +0.32 | 48 | -0.15 | +0.2 | -0.61 |
+| 49 | +0.25 | -0.3 | +0.43 | 50 | -0.35 | +0.3 | -0.04 | 51 | -1.45 | -0.9 | -0.78 | 52 | +0.05 | +0.1 | +0.18 |
+| 53 | -0.15 | +0.2 | +0.02 | 54 | +0.65 | -0.4 | +0.55 | 55 | +0.25 | -0.6 | +0.40 | 56 | +0.95 | -0.2 | +0.73 |
+| 57 | -0.55 | -0.1 | +0.03 | 58 | +1.15 | +0.2 | +1.09 | 59 | -0.65 | -0.1 | -0.36 | 60 | -0.15 | -0.4 | -0.11 |
+| 61 | +0.55 | +0.2 | +0.18 | 62 | +0.15 | -0.3 | +0.35 | 63 | +0.15 | -0.1 | -0.01 | 64 | -1.06 | +0.7 | -0.33 |
+| 65 | +0.55 | +0.1 | +0.44 | 66 | -0.25 | +0.2 | -0.37 | 67 | +0.14 | -0.8 | +0.01 | 68 | +0.14 | +0.5 | -0.10 |
+| 69 | +0.35 | +0.3 | +0.28 | 70 | +0.45 | -0.1 | +0.24 | 71 | +0.45 | +0.4 | +0.85 | 72 | -0.45 | -0.3 | +0.00 |
+| 73 | -0.05 | -0.1 | +0.19 | 74 | +0.55 | +0.1 | -0.08 | 75 | -0.55 | -0.5 | -0.61 | 76 | -0.45 | +0.5 | -0.67 |
+| 77 | -0.55 | -0.5 | -0.39 | 78 | -0.55 | +0.6 | -0.57 | 79 | +0.45 | +0.8 | -0.39 | 80 | +0.25 | +0.8 | -0.18 |
+| 81 | -0.05 | -0.7 | +0.03 | 82 | -0.15 | -0.3 | +0.08 | 83 | +0.85 | +0.5 | +0.14 | 84 | -0.25 | +0.3 | -0.12 |
+| 85 | -0.65 | +0.1 | -0.37 | 86 | +0.24 | +0.6 | +0.27 | 87 | -1.25 | +0.6 | -0.82 | 88 | -0.35 | +0.2 | -0.07 |
+| 89 | +0.35 | +0.3 | -0.00 | 90 | +0.65 | +0.8 | +0.15 | 91 | -0.65 | +0.6 | -0.03 | 92 | -0.15 | -0.3 | +0.34 |
+| 93 | -1.55 | -0.5 | -1.22 | 94 | +0.25 | -0.4 | +0.59 | 95 | -1.15 | -0.8 | -1.06 | 96 | +0.75 | +0.2 | +0.17 |
+| 97 | +1.05 | -0.2 | +1.02 | 98 | +0.45 | +0.1 | -0.05 | 99 | +0.45 | +0.6 | -0.05 | 100 | +0.04 | -0.8 | +0.01 |
+| 101 | -0.35 | +0.8 | -0.11 | 102 | -0.65 | -0.1 | -0.80 | 103 | -0.05 | -0.4 | +0.24 | 104 | +0.05 | -0.4 | +0.11 |
+| 105 | +0.25 | -0.5 | +0.44 | 106 | -0.25 | -0.2 | +0.16 | 107 | +1.15 | +0.3 | +0.72 | 108 | -1.15 | -0.1 | -0.63 |
+| 109 | +0.35 | +0.3 | +0.52 | 110 | +1.05 | -0.3 | +0.88 | 111 | +0.15 | +0.5 | +0.21 | 112 | -0.75 | +0.2 | -0.75 |
+| 113 | +0.04 | -0.3 | +0.23 | 114 | -1.35 | +0.4 | -1.19 | 115 | +0.75 | +0.2 | +0.26 | 116 | +1.04 | +0.3 | +0.60 |
+| 117 | -0.65 | +0.9 | -0.97 | 118 | +0.05 | -0.3 | +0.01 | 119 | -0.45 | -0.3 | -0.28 | 120 | +0.05 | +0.2 | -0.50 |
+| 121 | -0.15 | +0.5 | +0.03 | 122 | -0.65 | +0.3 | -0.16 | 123 | +0.45 | +0.5 | +0.13 | 124 | +0.35 | +0.3 | +0.25 |
+| 125 | +0.85 | -0.3 | +0.87 | 126 | +0.35 | -0.3 | +0.55 | 127 | -0.65 | +0.1 | -0.58 | 128 | +0.15 | -0.1 | +0.22 |
+| 129 | -0.65 | +0.4 | -0.29 | 130 | +0.25 | -0.2 | +0.33 | 131 | +0.25 | -0.1 | -0.26 | 132 | +0.05 | +0.2 | -0.32 |
+| 133 | -0.96 | +0.5 | -0.76 | 134 | -0.05 | +0.3 | -0.48 | 135 | +0.75 | +0.2 | +0.62 | 136 | +0.15 | -0.4 | -0.32 |
+| 137 | -1.15 | -0.2 | -0.78 | 138 | +0.45 | +0.5 | -0.34 | 139 | -0.05 | -0.4 | -0.05 | 140 | -0.06 | +0.3 | -0.38 |
+| 141 | -0.56 | -0.0 | -0.60 | 142 | -0.35 | +0.1 | -0.23 | 143 | -0.05 | -0.2 | +0.37 | 144 | +0.15 | -0.4 | -0.09 |
+| 145 | +0.74 | -0.2 | +0.56 | 146 | -0.45 | -0.7 | -0.14 | 147 | +0.05 | -0.2 | -0.18 | 148 | -0.25 | +0.1 | -0.31 |
+| 149 | +0.25 | +0.4 | +0.39 | 150 | -0.26 | -0.2 | -0.03 | 151 | -0.85 | -0.1 | -0.60 | 152 | -0.05 | +0.8 | +0.07 |
+| 153 | -0.55 | -0.1 | -0.24 | 154 | +0.95 | +0.2 | +0.14 | 155 | -0.45 | -0.3 | -0.48 | 156 | -0.55 | +0.4 | -0.30 |
+| 157 | -0.15 | -0.2 | -0.66 | 158 | -1.76 | +0.3 | -1.30 | 159 | -0.85 | +0.3 | +0.06 | 160 | +0.15 | +0.3 | +0.49 |
+| 161 | +0.65 | +0.4 | -0.21 | 162 | +0.35 | +0.8 | +0.03 | 163 | -0.15 | +0.5 | -0.62 | 164 | -1.35 | -0.4 | -1.08 |
+| 165 | -1.05 | -0.6 | -0.44 | 166 | -0.75 | -0.3 | -0.52 | 167 | -0.45 | -0.4 | -0.03 | 168 | +0.45 | -0.1 | +0.15 |
+| 169 | -0.75 | +0.5 | -0.74 | 170 | +0.45 | -0.4 | +0.31 | 171 | -0.16 | +0.7 | +0.27 | 172 | -0.65 | -0.5 | -0.91 |
+| 173 | -0.05 | +0.4 | -0.18 | 174 | -1.05 | -0.7 | -0.81 | 175 | +0.95 | -0.6 | +0.68 | 176 | +0.65 | -0.3 | +0.99 |
+| 177 | -0.05 | -0.4 | +0.08 | 178 | +0.45 | +0.3 | +0.49 | 179 | -0.65 | -0.5 | -0.19 | 180 | -0.36 | +0.4 | -0.67 |
+| 181 | +0.05 | +0.2 | +0.38 | 182 | -0.55 | -0.2 | -0.51 | 183 | +0.65 | -0.2 | +0.67 | 184 | -0.05 | -0.2 | +0.40 |
+| 185 | +0.45 | -0.5 | +0.17 | 186 | -0.75 | -0.3 | -0.51 | 187 | -0.15 | -0.3 | -0.12 | 188 | -0.15 | +0.2 | +0.21 |
+| 189 | +0.85 | +1.4 | +0.16 | 190 | +0.15 | +0.3 | -0.18 | 191 | +0.95 | +0.1 | +0.11 | 192 | +1.05 | +0.6 | +0.67 |
+| 193 | +0.15 | -0.2 | +0.39 | 194 | +0.45 | -0.4 | +0.71 | 195 | +0.25 | +0.7 | -0.06 | 196 | -0.16 | -0.3 | -0.19 |
+| 197 | +0.75 | +0.4 | -0.06 | 198 | -0.24 | -0.5 | +0.10 | 199 | +0.45 | -0.1 | +0.67 | 200 | +0.25 | -0.5 | -0.09 |
+
+### Before the mending
+
+The rest of this section is the investigation made on the core as drawn at commit `a396ec0`,
+before its mending. Its per-seed figures hold for that core only: every change to the
+extracted netlist's devices or their order deals every seed's draw afresh.
+
+#### Wall time
 
 One extracted `trip` run at a396ec0 took 172 to 176 s at tt, 176 s at ss_cold and 166 s at
 ff_hot, each on one core with a second run beside it (`signoff sim ... trip --corner
@@ -57,7 +175,7 @@ run took 47 min 23 s on 2 cores, 183 s a run. With that rate held:
 At 6 cores a 30-seed record runs in 6 rounds of 6, so it takes about as long as 36 runs.
 Whether the runs slow each other at 6 cores was not measured.
 
-### The 30 CI seeds on today's core
+#### The 30 CI seeds on today's core
 
 The `trip_sigma` row's own run: seeds 1 to 30 at tt on the core as drawn at commit `a396ec0`
 (before the mending), extracted by signoff with capacitance (Magic), the other blocks their
@@ -107,7 +225,7 @@ them); the rest is the trip less that term.
 | 29 | +1.324 | +0.45 | +0.53 | +0.79 |
 | 30 | +1.023 | +0.25 | +0.61 | +0.42 |
 
-### What makes the outliers
+#### What makes the outliers
 
 The capacitor ratio. The signal and ramp plates are one 400 fF MIM unit each, and the kit
 draws each unit's capacitance with a relative sigma of 0.0047 / sqrt(area in um^2), 0.033 %
@@ -219,7 +337,7 @@ latch's offset over the preamp's gain (0.27 mV over these seeds) and the auto-ze
 thresholds (0.15 mV), which larger dummies and switches would shrink at the cost of more
 charge to cancel.
 
-### The first record, on the schematic
+#### The first record, on the schematic
 
 The 200-seed record of commit `0b88bb5`'s schematic, whose circuit `a396ec0` keeps, in a
 clean export of that commit with `benches/mismatch.py` added (the script as it was then,
