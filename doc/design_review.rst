@@ -262,4 +262,5 @@ them, on the core as it was then drawn.
      - CI over its limit
      - The mismatch records stay in ``make mc`` and ``make mc_corners``.
      - CI wall time in the README: 2244 s (37.4 min) on 8 cores, over the 30-minute aim;
-       the model bench's 13 runs of 7 to 8 minutes and the 31 trip runs take most of it.
+       the model bench's 13 runs of 7 to 8 minutes and the 31 trip runs take most of it. A
+       second run on ``afd02d0`` took 2490 s with the same figures. Open against the aim.

@@ -120,7 +120,10 @@ wired to pair B's gate line fail LVS; a reset half of the array swapped with the
 beside it (LVS still matches) fails `conversion_gain` (-0.22 to -0.28 %). Both
 configurations end in SIGNOFF PASS. `.ci/run` took 2244 s (37.4 minutes) on 8 cores in that
 run, over the 30-minute aim: the model bench's 13 runs of 7 to 8 core-minutes and the 31
-trip runs of 3 to 4 core-minutes take most of it.
+trip runs of 3 to 4 core-minutes take most of it. A second `.ci/run` on a fresh clone of
+`afd02d0`, the commit that carries these records, printed the same figures to every digit
+(signoff's `values.csv` of both runs compared), both configurations SIGNOFF PASS, in 2490 s
+(41.5 minutes) on the same 8 cores, idle otherwise.
 
 ## Use
 
